@@ -1,0 +1,68 @@
+# ==============================================================================
+# energy.py  read energy and idle current testbench
+# ==============================================================================
+"""Write the energy deck, or check the cell states of one of its runs.
+
+    python3 -m flebit.energy deck benches/energy.sp
+    python3 -m flebit.energy check RUN_FOLDER
+
+Two words hold opposite data and are read in turn, so every Q toggles on every
+read. One idle cycle with CE low follows, then the clock stops low, and the
+current drawn in that standby state is printed beside the read energy.
+"""
+
+import sys
+
+from flebit import stimulus
+from flebit.stimulus import Access
+
+PREFIX = "xdut.xarray"
+CELL_FILE = "energy_cells.txt"
+WARM_READS = 2
+COUNTED_READS = 4
+IDLE_SETTLE_NS = 30
+
+
+def sequence():
+    accesses = [Access("write", 0, 0x5555), Access("write", 1, 0xAAAA)]
+    accesses += [Access("read", index % 2) for index in range(WARM_READS + COUNTED_READS)]
+    accesses.append(Access("idle"))
+    return accesses
+
+
+def deck_text():
+    accesses = sequence()
+    first = len(accesses) - 1 - COUNTED_READS
+    start, stop = stimulus.edge_ns(first), stimulus.edge_ns(first + COUNTED_READS)
+    idle_from = stimulus.edge_ns(len(accesses)) + IDLE_SETTLE_NS
+    idle_to = idle_from + 10
+    control = "\n".join([
+        f"meas tran read_charge integ i(vdd) from={start:g}n to={stop:g}n",
+        f"meas tran supply find v(vdd) at={start:g}n",
+        f"let read_pj = -read_charge * supply / {COUNTED_READS} * 1e12",
+        f"meas tran idle_current avg i(vdd) from={idle_from:g}n to={idle_to:g}n",
+        "let idle_ua = -idle_current * 1e6",
+        "print read_pj idle_ua",
+        stimulus.cell_state_control(PREFIX, CELL_FILE),
+    ])
+    saves = ["v(clk)", "v(vdd)", "i(vdd)"] + [f"v(q{bit})" for bit in range(stimulus.BITS)]
+    saves += stimulus.cell_nodes(PREFIX)
+    initial = stimulus.initial_states(PREFIX, lambda word, column: (word + column) % 2)
+    return stimulus.deck("flebit read energy testbench", "energy.sp  read energy and idle current",
+                         accesses, control, saves, initial=initial, stop_clock_after=len(accesses),
+                         stop_at_ns=idle_to + 0.5)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] not in ("deck", "check"):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    if argv[0] == "deck":
+        with open(argv[1], "w") as stream:
+            stream.write(deck_text())
+        return 0
+    return stimulus.check_run("energy", argv[1], CELL_FILE)
+
+if __name__ == "__main__":
+    sys.exit(main())
