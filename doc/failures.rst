@@ -29,16 +29,55 @@ Each failure met while building the macro is kept here with its cause and fix.
     The lobes are now split at the metastable crossing, and curves with no
     such crossing give a margin of zero.
 
-2 Testbenches
+2 Sense amplifier
+-----------------
+
+2.1 Offset from the SR latch load
+    The StrongARM outputs first drove the top device of each NAND stack, so
+    their load depended on the latch state and the amplifier showed 63.5 mV of
+    offset with no mismatch. The outputs now drive the foot of each stack,
+    which leaves -0.9 mV.
+
+2.2 Latch mismatch reaching the input
+    With 1/0.5 um inputs, a 1 um tail and a 0.6/0.2 um NMOS latch, the input
+    pair had a gain of about one with the bitlines near VDD, and the offset
+    sigma was 31 mV at tt. Wide short inputs (4/0.13 um), a 0.4 um tail and a
+    1.2/0.3 um NMOS latch brought it to 11.2 mV.
+
+2.3 No decision at ss and -40 C
+    Near the threshold both outputs hung at about 0.46 V for over 1 ns with a
+    0.4/0.2 um PMOS latch. The PMOS latch was changed to 0.6/0.13 um and the
+    bench's SAE high time from 2 to 3 ns in the same step, so either change
+    may be the fix.
+
+2.4 Slow resolution at ss
+    The 0.3 um tail and the 0.15 um NAND pull-up made Q take 0.87 to 0.90 ns
+    after SAE at ss. A 0.4 um tail and 0.4 um NAND PMOS bring it to 0.71 ns.
+
+3 Controller
+------------
+
+3.1 Late precharge release
+    The first phase logic (AND clock gate, OR2, buffer) released PRE_B 0.49 ns
+    after the clock edge and turned precharge back on at 6.43 ns at ss. The
+    phases were rebuilt in inverted form with PRE_B two gates from CLK, giving
+    0.33 and 6.28 ns.
+
+4 Testbenches
 -------------
 
-2.1 Interpolated output off the rails
+4.1 Interpolated output off the rails
     With .options interp, ngspice 45 wrote clock and bitline samples tens of
     volts outside the rails on the whole macro, and the first bitline run
     measured a split before the clock edge. The option was removed from every
     whole-macro deck.
 
-2.2 Clock threshold in a control section
+4.2 Clock threshold in a control section
     A measure written as ``when v(clk)={vdd/2}`` inside ``.control`` is not
     evaluated as a parameter and found the wrong edge. The threshold is now
     taken from the simulated supply vector.
+
+4.3 Device draws moved by a model switch
+    Setting mm_ok=0 on some kit devices to attribute offset changed the random
+    draws of every other device. Offset is attributed with fixed gate-offset
+    sources instead.

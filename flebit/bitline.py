@@ -74,13 +74,7 @@ def deck_text():
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] != "deck":
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    with open(argv[1], "w") as stream:
-        stream.write(deck_text())
-    return 0
+    return stimulus.command(argv, __doc__, deck_text)
 
 
 if __name__ == "__main__":

@@ -60,15 +60,9 @@ def deck_text():
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in ("deck", "check"):
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    if argv[0] == "deck":
-        with open(argv[1], "w") as stream:
-            stream.write(deck_text())
-        return 0
-    return stimulus.check_run("leakage", argv[1], CELL_FILE)
+    check = lambda folder: stimulus.check_run("leakage", folder, CELL_FILE)
+    return stimulus.command(argv, __doc__, deck_text, {"check": check})
+
 
 if __name__ == "__main__":
     sys.exit(main())

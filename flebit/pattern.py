@@ -91,17 +91,7 @@ def count_errors(table, accesses):
     return errors, vdd
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in ("deck", "count"):
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    if argv[0] == "deck":
-        with open(argv[1], "w") as stream:
-            stream.write(deck_text())
-        return 0
-
-    folder = argv[1]
+def count(folder):
     try:
         table = stimulus.read_table(os.path.join(folder, Q_FILE))
         errors, vdd = count_errors(table, sequence())
@@ -111,6 +101,10 @@ def main(argv=None):
         return 1
     print(f"errors = {errors}")
     return 0
+
+
+def main(argv=None):
+    return stimulus.command(argv, __doc__, deck_text, {"count": count})
 
 
 if __name__ == "__main__":

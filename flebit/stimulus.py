@@ -202,6 +202,20 @@ def check_cells(path, vdd, fraction=0.9):
     return cells
 
 
+def command(argv, usage, deck_text, checks=None):
+    """Command line of a deck module: 'deck PATH' writes the deck, the other verbs check a run folder."""
+    argv = sys.argv[1:] if argv is None else argv
+    checks = checks or {}
+    if len(argv) != 2 or argv[0] not in ("deck", *checks):
+        print(usage.strip(), file=sys.stderr)
+        return 2
+    if argv[0] == "deck":
+        with open(argv[1], "w") as stream:
+            stream.write(deck_text())
+        return 0
+    return checks[argv[0]](argv[1])
+
+
 def check_run(name, folder, file):
     """Exit status of a post script that checks the cell states of one run."""
     import os
