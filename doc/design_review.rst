@@ -10,8 +10,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who were given only the
 requirements and the plan. Each finding below was worked as a concrete case,
-and the plan was fixed before the circuits were drawn. The table lists each
-finding with the test or run that now covers it.
+and the plan was fixed before the circuits were drawn. The figures in the
+failing cases are the reviewers' hand calculations and stand-in runs, not the
+project's benches. The table lists each finding with the test or run that now
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +92,9 @@ finding with the test or run that now covers it.
 2 Second review
 ---------------
 
-A second reading of the plan raised the cases below. They were checked on the
-first-cut circuits.
+A second reading of the plan raised the cases below, found by reading alone.
+The second was fixed in the bitline testbench and rerun in sign-off run A; the
+first needs the routed controller, which is not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -6,6 +6,10 @@ Design failures
 ===============
 
 Each failure met while building the macro is kept here with its cause and fix.
+The figures come from ``signoff sim`` runs of the block's own testbench at the
+corner named, made while the block was sized, 30 mismatch samples where a
+sigma or a mean minus 3 sigma is given. The figures after each fix are those
+of sign-off run A in the README where that run covers them.
 
 1 Bitcell
 ---------

@@ -42,9 +42,9 @@ def deck_text():
         "Rpre off pre_b 1k",
     ]
     lines += [f"Rwl{r} off wl{r} 1k" for r in range(WORDS)]
-    lines += ["", rule, "* Array", rule, stimulus._wrap(f"Xarray {ports} pre_b vdd 0 flebit_array")]
+    lines += ["", rule, "* Array", rule, stimulus.wrap(f"Xarray {ports} pre_b vdd 0 flebit_array")]
     lines += ["", rule, "* Checkerboard state", rule]
-    lines += [stimulus._wrap(card) for card in stimulus.initial_states(PREFIX, checkerboard_bit).split("\n")]
+    lines += [stimulus.wrap(card) for card in stimulus.initial_states(PREFIX, checkerboard_bit).split("\n")]
     saves = ["i(vdd)"] + stimulus.cell_nodes(PREFIX)
     lines += ["", rule, "* Analysis", rule,
               "* The cells settle from their .ic state within a few ns; the current is averaged after that.",

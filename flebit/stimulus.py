@@ -112,7 +112,7 @@ def input_waveforms(accesses, stop_clock_after=None):
     return waves
 
 
-def _wrap(line, width=100):
+def wrap(line, width=100):
     """Continuation lines keep long PWL sources readable."""
     words, lines, current = line.split(), [], ""
     for word in words:
@@ -141,13 +141,13 @@ def deck(title, banner, accesses, control, saves, initial="", options="", stop_c
     for pin, wave in input_waveforms(accesses, stop_clock_after).items():
         ohms = CLOCK_OHMS if pin == "CLK" else INPUT_OHMS
         node = pin.lower()
-        lines.append(_wrap(f"V{node} {node}_source 0 {wave}"))
+        lines.append(wrap(f"V{node} {node}_source 0 {wave}"))
         lines.append(f"R{node} {node}_source {node} {ohms}")
     lines += ["", RULE, "* Macro and output loads", RULE, macro_instance()]
     lines += [f"Cq{bit} q{bit} 0 {Q_LOAD_FF:g}f" for bit in range(BITS)]
     if initial:
         lines += ["", RULE, "* Initial cell states", RULE]
-        lines += [_wrap(card) for card in initial.rstrip().split("\n")]
+        lines += [wrap(card) for card in initial.rstrip().split("\n")]
     lines += ["", RULE, "* Analysis", RULE]
     # Never set interp here: with it, ngspice 45 wrote clock and bitline samples tens of
     # volts off the rails on this macro. KLU at reltol 1e-3 gave the same waveforms as

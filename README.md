@@ -30,9 +30,9 @@ The rising clock edge registers the inputs and opens the selected wordline, and 
 
 The table gives the specification's rows and the project's own rows as they stood after the sign-off run named in its last column. Every figure comes from the schematic: the array is not drawn yet, so the rows that the specification sets on the extracted array are judged on the schematic with estimated wire loads and stay in the pending list.
 
-Run S1 is `signoff run signoff/flebit.toml` on the circuits, decks and rows of commit 5bd2b19, made on 2026-12-24 (SIGNOFF OPEN, every transistor row met, 1378 s wall on 8 cores). "Worst" is the worst value over the row's corners, temperatures and samples.
+Run A is `signoff run signoff/flebit.toml` on the circuits, decks and rows of commit 5bd2b19, made on 2026-12-24 (SIGNOFF OPEN, every transistor row met, 1378 s wall on 8 cores). "Worst" is the worst value over the row's corners, temperatures and samples.
 
-| Row | Limit | Worst | Where | Status (run S1) |
+| Row | Limit | Worst | Where | Status (run A) |
 |---|---|---|---|---|
 | function_typical, pattern errors | 0 bits | 0 | tt | met, schematic |
 | function_corners, pattern errors | 0 bits | 0 | all five corners | met, schematic |
@@ -54,7 +54,7 @@ Run S1 is `signoff run signoff/flebit.toml` on the circuits, decks and rows of c
 | phase_wordline_off (own) | at least 0.2 ns | 0.42 ns | ff, -40 C | met, controller only |
 | phase_sae_on_write, phase_write_on_read, phase_reset, phase_idle, phase_registers (own) | 0 | 0 | all corners, both ends | met, controller only |
 
-The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.068 uA at tt in run S1. The phase rows simulate the synthesised controller with estimated loads and kit-gate stand-ins for the predecoder and wordline path; the routed controller is not built yet.
+The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.068 uA at tt in run A. The phase rows simulate the synthesised controller with estimated loads and kit-gate stand-ins for the predecoder and wordline path; the routed controller is not built yet.
 
 Every item still open is listed in `signoff/pending`, which CI prints.
 
@@ -71,9 +71,9 @@ make test
 
 ## 4 Run time
 
-In run S1 the pattern testbench (96 accesses, 975 ns) took 15 to 17 minutes of wall time for each run at tt, ss, ff, sf and fs and 14 minutes at 0.9 V, each run on one core while up to eight ran together. Its run limit is set to 26 minutes, 1.5 times the slowest of these. Its step control (gear, reltol 1e-3, KLU, 0.1 ns maximum step) was checked once against a 10 ps step at reltol 1e-4 over the first 40 ns of the bitline testbench at tt, where the wordline, bitline and precharge edges agreed within 40 ps.
+In run A the pattern testbench (96 accesses, 975 ns) took 15 to 17 minutes of wall time for each run at tt, ss, ff, sf and fs and 14 minutes at 0.9 V, each run on one core while up to eight ran together. Its run limit is set to 26 minutes, 1.5 times the slowest of these. Its step control (gear, reltol 1e-3, KLU, 0.1 ns maximum step) was checked once against a 10 ps step at reltol 1e-4 over the first 40 ns of the bitline testbench at tt, where the wordline, bitline and precharge edges agreed within 40 ps.
 
-The whole sign-off run S1 took 1378 s (23 minutes) of wall time on this 8-core machine. CI_WALL
+The whole sign-off run A took 1378 s (23 minutes) of wall time on this 8-core machine. One run of `.ci/run` on a clean clone of commit 60a301e, with an empty HOME, took 1332 s (22 minutes) of wall time on the same machine and ended in SIGNOFF OPEN with exit status 0.
 
 ## 5 Layout of the repository
 
