@@ -67,6 +67,17 @@ of sign-off run A in the README where that run covers them.
     phases were rebuilt in inverted form with PRE_B two gates from CLK, giving
     0.33 and 6.28 ns.
 
+3.2 Predecoder stand-in too fast
+    The phase testbench first loaded its kit-gate predecoder stand-in with
+    12 fF, which settled in 0.26 ns at ss and made the address margin look
+    larger than the 0.6 ns predecoder budget allows. Its load was raised to
+    85 fF so that it takes 0.6 ns at ss and -40 C.
+
+3.3 False idle alarm
+    The idle check of the phase testbench flagged SAE, which correctly stays
+    high after a read until the next rising edge. The SAE window of the check
+    now starts after the idle cycle's edge.
+
 4 Testbenches
 -------------
 

@@ -12,12 +12,14 @@ import sys
 
 import numpy
 
-from flebit import stimulus
+from flebit import DataError, read_table, stimulus
 from flebit.stimulus import BITS, WORDS, Access
 
 Q_FILE = "pattern_q.txt"
 CELL_FILE = "pattern_cells.txt"
 PREFIX = "xdut.xarray"
+
+Q_COLUMNS = ["time", "v(clk)", "v(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
 
 # A read bit counts as correct only within this share of VDD of its rail
 LEVEL_FRACTION = 0.2
@@ -67,7 +69,7 @@ def deck_text():
     control = "\n".join([
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {Q_FILE} v(clk) v(vdd) " + " ".join(q_nodes),
+        f"wrdata {Q_FILE} " + " ".join(Q_COLUMNS[1:]),
         stimulus.cell_state_control(PREFIX, CELL_FILE),
     ])
     return stimulus.deck("flebit pattern testbench", "pattern.sp  checkerboard, inverse and address-in-data",
@@ -91,12 +93,20 @@ def count_errors(table, accesses):
     return errors, vdd
 
 
+def read_outputs(path):
+    """The output waveforms that the deck writes with wrdata, by column name."""
+    data = read_table(path, Q_COLUMNS)
+    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise DataError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(Q_COLUMNS)}
+
+
 def count(folder):
     try:
-        table = stimulus.read_table(os.path.join(folder, Q_FILE))
+        table = read_outputs(os.path.join(folder, Q_FILE))
         errors, vdd = count_errors(table, sequence())
         stimulus.check_cells(os.path.join(folder, CELL_FILE), vdd)
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, DataError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
     print(f"errors = {errors}")

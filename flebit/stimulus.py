@@ -4,6 +4,7 @@
 """Cycle-based stimulus for the whole macro, written out as an ngspice deck."""
 
 import dataclasses
+import os
 import sys
 
 WORDS = 16
@@ -218,8 +219,6 @@ def command(argv, usage, deck_text, checks=None):
 
 def check_run(name, folder, file):
     """Exit status of a post script that checks the cell states of one run."""
-    import os
-
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         print(f"{name}: SIGNOFF_VDD is not set, so the state check has no supply to compare with", file=sys.stderr)
@@ -246,22 +245,3 @@ def read_cells(path):
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
     return cells
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    import numpy
-
-    with open(path) as stream:
-        header = stream.readline().split()
-        if not header or header[0] != "time":
-            raise ValueError(f"{path}: no 'time' header line")
-        try:
-            data = numpy.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise ValueError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, header has {len(header)}")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return {name.lower(): data[:, index] for index, name in enumerate(header)}
