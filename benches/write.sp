@@ -33,9 +33,9 @@ Cblb   blb    0   18f
 .ic v(xcell.q)={vdd*side} v(xcell.qb)={vdd*(1-side)}
 
 .options method=gear reltol=1e-4
-.save v(bl) v(blb) v(xcell.q) v(xcell.qb) v(vdd)
-* Saving starts with the ramp at 3 ns, so the first row is the start of the sweep.
-.tran 20p 203n 3n 50p
+.save v(bl) v(blb) v(wl) v(xcell.q) v(xcell.qb) v(vdd)
+* Saved from 0, so the held state is checked before the wordline rises.
+.tran 20p 203n 0 50p
 
 .control
 set wr_singlescale
@@ -44,12 +44,12 @@ option numdgt=7
 
 * side 1, BL swept
 run
-wrdata write_bl.txt v(bl) v(xcell.q) v(xcell.qb) v(vdd)
+wrdata write_bl.txt v(bl) v(xcell.q) v(xcell.qb) v(wl) v(vdd)
 
 * side 0, BLB swept on the same devices
 alterparam side=0
 reset
 run
-wrdata write_blb.txt v(blb) v(xcell.qb) v(xcell.q) v(vdd)
+wrdata write_blb.txt v(blb) v(xcell.qb) v(xcell.q) v(wl) v(vdd)
 .endc
 .end

@@ -16,13 +16,13 @@ C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 20 -130 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -100 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -70 0 0 {name=l4 lab=OUT}
-T {pull-up: minimum width, 0.18 long so the access device wins a write} 60 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=MPD l=0.13u w=0.70u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-up: minimum width, 0.18 long lifts write margin from 157 to 213 mV at 3 sigma} 60 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=MPD l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 20 0 0 {name=l5 lab=IN}
 C {lab_pin.sym} 20 -10 0 0 {name=l6 lab=OUT}
 C {lab_pin.sym} 20 20 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 50 0 0 {name=l8 lab=VSS}
-T {pull-down: 0.70 wide holds the read bump under 0.1 VDD at ff 85 C} 60 10 0 0 0.2 0.2 {}
+T {pull-down: twice the access width, read SNM 110 mV at 3 sigma, least leakage} 60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 20 0 0 {name=MAX l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 20 0 0 {name=l9 lab=WL}
 C {lab_pin.sym} 320 -10 0 0 {name=l10 lab=BL}

@@ -27,11 +27,24 @@ def sweep(trip, vdd=VDD, points=2001):
     return time, bitline, near, far
 
 
-def write_side(path, side, trip, rows=None, flipped=False):
-    time, bitline, near, far = sweep(trip)
+def run(trip, vdd=VDD, bump=0.12, held_split=None):
+    """A whole run: wordline closed, opened at 0.5 ns with a read bump on the low node, then the sweep."""
+    time_held = np.linspace(0.0, 0.45e-9, 10)
+    time_open = np.linspace(0.6e-9, 2.95e-9, 20)
+    held = vdd if held_split is None else held_split
+    rows = [[t, vdd, held, 0.0, 0.0] for t in time_held]
+    rows += [[t, vdd, vdd, bump, vdd] for t in time_open]
+    time, bitline, near, far = sweep(trip, vdd)
+    far = np.maximum(far, bump * (bitline > trip))
+    rows += [[t, b, n, f, vdd] for t, b, n, f in zip(time, bitline, near, far)]
+    return np.array(rows)
+
+
+def write_side(path, side, trip, rows=None, flipped=False, **options):
+    table = run(trip, **options)
     if flipped:
-        near, far = far, near
-    table = np.column_stack([time, bitline, near, far, np.full_like(time, VDD)])
+        table[:, [2, 3]] = table[:, [3, 2]]
+    table = np.column_stack([table, np.full(len(table), VDD)])
     if rows is not None:
         table = table[:rows]
     lines = [" ".join(f"{name:<14}" for name in SIDES[side])]
@@ -55,10 +68,30 @@ def test_starting_flipped_fails():
         flip_point(bitline, far, near, VDD)
 
 
-def test_unresolved_start_fails():
+def test_read_bump_at_sweep_start_passes():
+    # With the wordline open the low node sits well above ground; only polarity counts.
     _, bitline, near, far = sweep(0.25)
-    with pytest.raises(DataError, match="unresolved"):
-        flip_point(bitline, 0.5 * VDD + 0.4 * (near - 0.5 * VDD), far, VDD)
+    far = np.maximum(far, 0.3)
+    assert flip_point(bitline, near, far, VDD) == pytest.approx(0.25, abs=5e-3)
+
+
+def test_unresolved_with_wordline_closed_fails(tmp_path):
+    path = write_side(tmp_path / "write_bl.txt", "bl", 0.25, held_split=0.8 * VDD)
+    with pytest.raises(DataError, match="unresolved with the wordline closed"):
+        margin_file(path, "bl")
+
+
+def test_no_closed_wordline_point_fails(tmp_path):
+    path = write_side(tmp_path / "write_bl.txt", "bl", 0.25)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[11:]) + "\n")
+    with pytest.raises(DataError, match="no point with the wordline closed"):
+        margin_file(path, "bl")
+
+
+def test_file_with_read_bump_gives_trip(tmp_path):
+    path = write_side(tmp_path / "write_bl.txt", "bl", 0.262, bump=0.2)
+    assert margin_file(path, "bl") == pytest.approx(0.262, abs=5e-4)
 
 
 def test_never_flipping_fails():
@@ -95,7 +128,7 @@ def test_file_starting_flipped_fails(tmp_path, capsys):
 
 def test_truncated_file_fails(tmp_path):
     # Cut before the flip, and then after it but short of ground.
-    for rows in (800, 1800):
+    for rows in (830, 1830):
         path = write_side(tmp_path / "write_bl.txt", "bl", 0.25, rows=rows)
         with pytest.raises(DataError):
             margin_file(path, "bl")
