@@ -172,6 +172,7 @@ Cwordline      wl       0 20f
 .meas tran r_sae_fall_s when v(sae)='vdd/2' fall=1 td=29n
 .meas tran r_pre_on_s when v(pre_b)='vdd/2' fall=1 td=29n
 .meas tran r_wen_col_max max v(wen_col) from=29n to=39n
+.meas tran clk_after_read_s when v(clk)='vdd/2' rise=1 td=39n
 
 .meas tran pre_off_ns param='(r_pre_off_s-clk_read_s)*1e9'
 .meas tran a_r_valid_ns param='(max(max(r_a_r0_s,r_a_r1_s),max(r_a_r2_s,r_a_r3_s))-clk_read_s)*1e9'
@@ -188,6 +189,10 @@ Cwordline      wl       0 20f
 .meas tran pre_margin_ns param='(r_wl_en_rise_s-r_pre_off_s)*1e9'
 .meas tran addr_margin_ns param='(r_wl_en_rise_s-max(r_y1_s,r_y2_s))*1e9'
 .meas tran wl_off_margin_ns param='(r_pre_on_s-r_wl_low_s)*1e9'
+
+* sense amplifiers reset onto bitlines held by precharge, and settle before its release
+.meas tran sae_reset_margin_ns param='(r_sae_fall_s-r_pre_on_s)*1e9'
+.meas tran sae_end_margin_ns param='(clk_after_read_s-r_sae_fall_s)*1e9'
 
 * ------------------------------------------------------------------------------
 * Reset, idle cycle and standby

@@ -27,7 +27,8 @@ Vdut  vdut  0  {vdd}
 * Bitlines
 * ------------------------------------------------------------------------------
 * Reads start every 5 ns. The split moves 0.3 ns after each SAE fall, while
-* the StrongARM is in reset.
+* the StrongARM is in reset. The offset search with a Q = 1 history uses the
+* first two reads.
 Vbl   bl_src   0  PWL(0 {common + split1/2}  4.3n {common + split1/2}
 +                     4.4n {common + split2/2}  9.3n {common + split2/2}
 +                     9.4n {common + split3/2}  14.3n {common + split3/2}
@@ -75,86 +76,114 @@ Cq    q  0  10f
 * mismatch draw held through every reset. A step counts only when one
 * StrongARM output is below 10 % and the other above 90 % of the supply just
 * before SAE falls, and Q agrees after SAE has fallen.
-set low = -0.08
-set high = 0.08
+*
+* The search runs twice. In the second pass each step is the second read of
+* a run whose first read decides a 100 mV split to Q = 1, so the trial meets
+* the latch and the StrongARM after a Q = 1 history.
 let low_rail = 0.1 * supply
 let high_rail = 0.9 * supply
-let step = 0
-while step < 16
-  let expected = -1
-  if step = 0
-    set trial = $low
-    let expected = 0
-  end
-  if step = 1
-    set trial = $high
-    let expected = 1
-  end
-  if step > 1
-    let middle = ($low + $high) / 2
-    set trial = "$&middle"
-  end
-  if step = 14
-    let below = ($low + $high) / 2 - 0.0005
-    set trial = "$&below"
-    let expected = 0
-  end
-  if step = 15
-    let above = ($low + $high) / 2 + 0.0005
-    set trial = "$&above"
-    let expected = 1
-  end
-  alterparam split1 = $trial
-  reset
-  tran 5p 4.8n
+let history = 0
+while history < 2
+  set low = -0.08
+  set high = 0.08
+  let step = 0
+  while step < 16
+    let expected = -1
+    if step = 0
+      set trial = $low
+      let expected = 0
+    end
+    if step = 1
+      set trial = $high
+      let expected = 1
+    end
+    if step > 1
+      let middle = ($low + $high) / 2
+      set trial = "$&middle"
+    end
+    if step = 14
+      let below = ($low + $high) / 2 - 0.0005
+      set trial = "$&below"
+      let expected = 0
+    end
+    if step = 15
+      let above = ($low + $high) / 2 + 0.0005
+      set trial = "$&above"
+      let expected = 1
+    end
 
-  let before_fall = time lt 3.9e-9
-  let fall_index = mean(before_fall) * length(before_fall)
-  let set_level = v(xdut.set_n)[fall_index]
-  let clear_level = v(xdut.clear_n)[fall_index]
-  let q_level = v(q)[length(time) - 1]
-
-  let decision = -1
-  if set_level < low_rail
-    if clear_level > high_rail
-      if q_level > high_rail
-        let decision = 1
+    if history = 0
+      alterparam split1 = $trial
+      reset
+      tran 5p 4.8n
+      let before_fall = time lt 3.9e-9
+    else
+      alterparam split1 = 0.1
+      alterparam split2 = $trial
+      reset
+      tran 5p 9.4n
+      let before_fall = time lt 8.9e-9
+      let first_read = time lt 5.9e-9
+      let q_first = v(q)[mean(first_read) * length(time)]
+      if q_first < high_rail
+        echo "sense: the first read left Q at $&q_first V, no Q = 1 history"
+        quit 1
       end
     end
-  end
-  if clear_level < low_rail
-    if set_level > high_rail
-      if q_level < low_rail
-        let decision = 0
+
+    let fall_index = mean(before_fall) * length(before_fall)
+    let set_level = v(xdut.set_n)[fall_index]
+    let clear_level = v(xdut.clear_n)[fall_index]
+    let q_level = v(q)[length(time) - 1]
+
+    let decision = -1
+    if set_level < low_rail
+      if clear_level > high_rail
+        if q_level > high_rail
+          let decision = 1
+        end
       end
     end
-  end
-  if decision < 0
-    echo "sense: no decision at split $trial V (set_n $&set_level, clear_n $&clear_level, Q $&q_level)"
-    quit 1
-  end
-  if expected > -1
-    if decision <> expected
-      echo "sense: step $&step decided $&decision at split $trial V, expected $&expected"
+    if clear_level < low_rail
+      if set_level > high_rail
+        if q_level < low_rail
+          let decision = 0
+        end
+      end
+    end
+    if decision < 0
+      echo "sense: no decision at split $trial V after Q = $&history (set_n $&set_level, clear_n $&clear_level, Q $&q_level)"
       quit 1
     end
-  end
-
-  if step > 1
-    if step < 14
-      if decision > 0
-        set high = $trial
-      else
-        set low = $trial
+    if expected > -1
+      if decision <> expected
+        echo "sense: step $&step decided $&decision at split $trial V after Q = $&history, expected $&expected"
+        quit 1
       end
     end
-  end
-  destroy all
-  let step = step + 1
-end
 
-let offset = 500 * ($low + $high)
-echo "offset_mv = $&offset"
+    if step > 1
+      if step < 14
+        if decision > 0
+          set high = $trial
+        else
+          set low = $trial
+        end
+      end
+    end
+    destroy all
+    let step = step + 1
+  end
+
+  if history = 0
+    let offset = 500 * ($low + $high)
+    echo "offset_mv = $&offset"
+  else
+    let offset_q1 = 500 * ($low + $high)
+    echo "offset_q1_mv = $&offset_q1"
+  end
+  let history = history + 1
+end
 
 * ------------------------------------------------------------------------------
 * Reads at 100 mV

@@ -26,19 +26,19 @@ SR latch, reset to Q = 0
 T {----------------------------------------
 Q buffer
 ----------------------------------------} 5000 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=MTAIL l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 580 0 0 {name=MTAIL l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 580 0 0 {name=l1 lab=SAE}
 C {lab_pin.sym} 20 550 0 0 {name=l2 lab=tail}
 C {lab_pin.sym} 20 610 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 580 0 0 {name=l4 lab=VSS}
-T {tail: narrow, so the inputs run at low overdrive and high gain} 60 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MINL l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: narrow, a slower fall lets the pair build its split before the NMOS latch conducts; 0.4 um gave 11.3 mV sigma at tt} 60 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MINL l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 320 0 0 {name=l5 lab=BL}
 C {lab_pin.sym} 20 290 0 0 {name=l6 lab=drain_bl}
 C {lab_pin.sym} 20 350 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 320 0 0 {name=l8 lab=VSS}
-T {input: 0.52 um2 for the offset, wide and short for gain near VDD, two fingers on one drain} 60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 320 0 0 {name=MINR l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input: 0.52 um2 for the offset, minimum length because a longer pair of the same area referred more latch offset, four fingers for less junction charge} 60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 320 0 0 {name=MINR l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 320 0 0 {name=l9 lab=BLB}
 C {lab_pin.sym} 580 290 0 0 {name=l10 lab=drain_blb}
 C {lab_pin.sym} 580 350 0 0 {name=l11 lab=tail}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1100 -200 0 0 {name=l29 lab=SAE}
 C {lab_pin.sym} 1140 -230 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 1140 -170 0 0 {name=l31 lab=set_n}
 C {lab_pin.sym} 1140 -200 0 0 {name=l32 lab=VDD}
-T {reset: charges set_n well within the SAE low phase} 1180 -210 0 0 0.2 0.2 {}
+T {reset: 0.3 um, because at 0.15 um its mismatch raised the offset sigma by 0.7 mV at tt} 1180 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MRSTSR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -200 0 0 {name=l33 lab=SAE}
 C {lab_pin.sym} 1700 -230 0 0 {name=l34 lab=VDD}
@@ -92,75 +92,75 @@ C {lab_pin.sym} 1700 30 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1700 90 0 0 {name=l43 lab=drain_blb}
 C {lab_pin.sym} 1700 60 0 0 {name=l44 lab=VDD}
 T {reset: matched to MRSTDL} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -200 0 0 {name=MSETP1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -200 0 0 {name=MSETP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -200 0 0 {name=l45 lab=set_n}
 C {lab_pin.sym} 2260 -230 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 2260 -170 0 0 {name=l47 lab=state}
 C {lab_pin.sym} 2260 -200 0 0 {name=l48 lab=VDD}
-T {set PMOS: the rise of state is the slowest step to Q} 2300 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MSETP2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {set PMOS: the rise of state is the slowest step to Q at ss} 2300 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MSETP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -200 0 0 {name=l49 lab=state_n}
 C {lab_pin.sym} 2820 -230 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 2820 -170 0 0 {name=l51 lab=state}
 C {lab_pin.sym} 2820 -200 0 0 {name=l52 lab=VDD}
-T {hold PMOS: only holds state} 2860 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 320 0 0 {name=MSETN1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold PMOS: minimum width, it only holds state} 2860 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 320 0 0 {name=MSETN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 320 0 0 {name=l53 lab=set_n}
 C {lab_pin.sym} 2260 290 0 0 {name=l54 lab=set_mid}
 C {lab_pin.sym} 2260 350 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 2260 320 0 0 {name=l56 lab=VSS}
-T {set_n at the foot, so its gate load is the same in either state} 2300 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 60 0 0 {name=MSETN2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set_n at the foot, so its gate load is the same in either state. Its width must equal MCLRN1, an unequal load on set_n and clear_n shifted the offset by 9 mV} 2300 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 60 0 0 {name=MSETN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 60 0 0 {name=l57 lab=state_n}
 C {lab_pin.sym} 2260 30 0 0 {name=l58 lab=state}
 C {lab_pin.sym} 2260 90 0 0 {name=l59 lab=set_mid}
 C {lab_pin.sym} 2260 60 0 0 {name=l60 lab=VSS}
 T {set stack: same width as the foot} 2300 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=MCLRP1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=MCLRP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 -200 0 0 {name=l61 lab=clear_n}
 C {lab_pin.sym} 3380 -230 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 3380 -170 0 0 {name=l63 lab=state_n}
 C {lab_pin.sym} 3380 -200 0 0 {name=l64 lab=VDD}
 T {clear PMOS: matched to MSETP1} 3420 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3920 -200 0 0 {name=MCLRP2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 -200 0 0 {name=MCLRP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3900 -200 0 0 {name=l65 lab=state}
 C {lab_pin.sym} 3940 -230 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 3940 -170 0 0 {name=l67 lab=state_n}
 C {lab_pin.sym} 3940 -200 0 0 {name=l68 lab=VDD}
-T {hold PMOS: only holds state_n} 3980 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4480 -200 0 0 {name=MCLRP3 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold PMOS: minimum width, it only holds state_n} 3980 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4480 -200 0 0 {name=MCLRP3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4460 -200 0 0 {name=l69 lab=RST_N}
 C {lab_pin.sym} 4500 -230 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 4500 -170 0 0 {name=l71 lab=state_n}
 C {lab_pin.sym} 4500 -200 0 0 {name=l72 lab=VDD}
-T {reset PMOS: forces state_n high, so Q is 0} 4540 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 580 0 0 {name=MCLRN1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset PMOS: minimum width, RST_N is held long} 4540 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 580 0 0 {name=MCLRN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 580 0 0 {name=l73 lab=clear_n}
 C {lab_pin.sym} 3380 550 0 0 {name=l74 lab=clear_mid1}
 C {lab_pin.sym} 3380 610 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 3380 580 0 0 {name=l76 lab=VSS}
 T {clear_n at the foot, matched to MSETN1} 3420 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 320 0 0 {name=MCLRN2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 320 0 0 {name=MCLRN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 320 0 0 {name=l77 lab=state}
 C {lab_pin.sym} 3380 290 0 0 {name=l78 lab=clear_mid2}
 C {lab_pin.sym} 3380 350 0 0 {name=l79 lab=clear_mid1}
 C {lab_pin.sym} 3380 320 0 0 {name=l80 lab=VSS}
 T {clear stack: same width as the foot} 3420 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 60 0 0 {name=MCLRN3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 60 0 0 {name=MCLRN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 60 0 0 {name=l81 lab=RST_N}
 C {lab_pin.sym} 3380 30 0 0 {name=l82 lab=state_n}
 C {lab_pin.sym} 3380 90 0 0 {name=l83 lab=clear_mid2}
 C {lab_pin.sym} 3380 60 0 0 {name=l84 lab=VSS}
 T {clear stack: same width as the foot} 3420 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 -200 0 0 {name=MOUTP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 -200 0 0 {name=MOUTP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 -200 0 0 {name=l85 lab=state_n}
 C {lab_pin.sym} 5060 -230 0 0 {name=l86 lab=VDD}
 C {lab_pin.sym} 5060 -170 0 0 {name=l87 lab=Q}
 C {lab_pin.sym} 5060 -200 0 0 {name=l88 lab=VDD}
 T {Q pull-up: twice the pull-down for even edges into 10 fF} 5100 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 60 0 0 {name=MOUTN l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 60 0 0 {name=MOUTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 60 0 0 {name=l89 lab=state_n}
 C {lab_pin.sym} 5060 30 0 0 {name=l90 lab=Q}
 C {lab_pin.sym} 5060 90 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 5060 60 0 0 {name=l92 lab=VSS}
-T {Q pull-down: sized for 10 fF within the 1 ns budget} 5100 50 0 0 0.2 0.2 {}
+T {Q pull-down: drives 10 fF well within the 1 ns budget at ss, kept small because its gate is switched on every change of Q} 5100 50 0 0 0.2 0.2 {}

@@ -39,8 +39,8 @@ def reads(accesses):
 def control(accesses):
     lines = ["let split = 0", "let restore = 0", "let half = v(vdd)[0] / 2"]
     for column in range(BITS):
-        lines.append(f"let split{column} = v(xdut.bl{column}) - v(xdut.blb{column})")
-        lines.append(f"let droop{column} = v(vdd) - (v(xdut.bl{column}) + v(xdut.blb{column}) - abs(split{column})) / 2")
+        lines.append(f"let split{column} = v(bl{column}) - v(blb{column})")
+        lines.append(f"let droop{column} = v(vdd) - (v(bl{column}) + v(blb{column}) - abs(split{column})) / 2")
     for cycle, data in reads(accesses):
         edge = stimulus.edge_ns(cycle)
         clock = f"clock_edge{cycle}"
@@ -66,8 +66,8 @@ def control(accesses):
 
 def deck_text():
     accesses = sequence()
-    saves = ["v(clk)", "v(vdd)"] + [f"v(xdut.{line}{column})" for column in range(BITS) for line in ("bl", "blb")]
-    initial = stimulus.initial_states("xdut.xarray", lambda word, column: (word + column) % 2)
+    saves = ["v(clk)", "v(vdd)"] + [f"v({line}{column})" for column in range(BITS) for line in ("bl", "blb")]
+    initial = stimulus.initial_states("xarray", lambda word, column: (word + column) % 2)
     return stimulus.deck("flebit bitline split testbench",
                          "bitline.sp  split on the farthest row, both polarities",
                          accesses, control(accesses), saves, initial=initial)

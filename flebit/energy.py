@@ -15,8 +15,9 @@ import sys
 
 from flebit import stimulus
 from flebit.stimulus import Access
+from flebit.top import BLOCKS
 
-PREFIX = "xdut.xarray"
+PREFIX = "xarray"
 CELL_FILE = "energy_cells.txt"
 WARM_READS = 2
 COUNTED_READS = 4
@@ -36,16 +37,28 @@ def deck_text():
     start, stop = stimulus.edge_ns(first), stimulus.edge_ns(first + COUNTED_READS)
     idle_from = stimulus.edge_ns(len(accesses)) + IDLE_SETTLE_NS
     idle_to = idle_from + 10
-    control = "\n".join([
-        f"meas tran read_charge integ i(vdd) from={start:g}n to={stop:g}n",
+    control = [
+        f"let supply_total = {stimulus.supply_current()}",
+        f"meas tran read_charge integ supply_total from={start:g}n to={stop:g}n",
         f"meas tran supply find v(vdd) at={start:g}n",
         f"let read_pj = -read_charge * supply / {COUNTED_READS} * 1e12",
-        f"meas tran idle_current avg i(vdd) from={idle_from:g}n to={idle_to:g}n",
+    ]
+
+    # Split by supply branch
+    for block in BLOCKS:
+        control += [
+            f"meas tran {block}_charge integ i(v{stimulus.supply_net(block)}) from={start:g}n to={stop:g}n",
+            f"let read_{block}_pj = -{block}_charge * supply / {COUNTED_READS} * 1e12",
+        ]
+
+    control += [
+        f"meas tran idle_current avg supply_total from={idle_from:g}n to={idle_to:g}n",
         "let idle_ua = -idle_current * 1e6",
-        "print read_pj idle_ua",
+        "print read_pj " + " ".join(f"read_{block}_pj" for block in BLOCKS) + " idle_ua",
         stimulus.cell_state_control(PREFIX, CELL_FILE),
-    ])
-    saves = ["v(clk)", "v(vdd)", "i(vdd)"] + [f"v(q{bit})" for bit in range(stimulus.BITS)]
+    ]
+    control = "\n".join(control)
+    saves = ["v(clk)", "v(vdd)"] + [f"i(v{stimulus.supply_net(block)})" for block in BLOCKS] + [f"v(q{bit})" for bit in range(stimulus.BITS)]
     saves += stimulus.cell_nodes(PREFIX)
     initial = stimulus.initial_states(PREFIX, lambda word, column: (word + column) % 2)
     return stimulus.deck("flebit read energy testbench", "energy.sp  read energy and idle current",

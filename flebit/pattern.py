@@ -17,7 +17,7 @@ from flebit.stimulus import BITS, WORDS, Access
 
 Q_FILE = "pattern_q.txt"
 CELL_FILE = "pattern_cells.txt"
-PREFIX = "xdut.xarray"
+PREFIX = "xarray"
 
 Q_COLUMNS = ["time", "v(clk)", "v(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
 

@@ -7,6 +7,8 @@ import dataclasses
 import os
 import sys
 
+from flebit import top
+
 WORDS = 16
 BITS = 16
 PERIOD_NS = 10.0
@@ -25,7 +27,6 @@ RULE = "* " + "-" * 78
 BANNER = "* " + "=" * 78
 
 NETLISTS = [
-    "../spice/flebit.spice",
     "../spice/flebit_decoder.spice",
     "../spice/flebit_array.spice",
     "../spice/flebit_bitcell.spice",
@@ -126,10 +127,24 @@ def wrap(line, width=100):
     return "\n".join(lines)
 
 
-def macro_instance():
-    pins = ["clk", "rst_n", "ce", "we"] + [f"a{bit}" for bit in range(4)]
-    pins += [f"d{bit}" for bit in range(BITS)] + [f"q{bit}" for bit in range(BITS)]
-    return "Xdut " + " ".join(pins) + " vdd 0 flebit"
+def supply_net(block):
+    return f"vdd_{block}"
+
+
+def macro_lines():
+    """The top level's instances at deck level, each block on its own supply source.
+
+    The blocks stand at deck level so that signoff renames probes such as
+    xarray.xr0c0.q to the extracted array's xarray.xr0c0_q.
+    """
+    lines = [f"V{supply_net(block)} {supply_net(block)} 0 {{vdd}}" for block in top.BLOCKS]
+    lines += [line if line.startswith("*") else line.lower() for line in top.body(supply_net, "0")]
+    return lines
+
+
+def supply_current(blocks=top.BLOCKS):
+    """ngspice expression of the current drawn from the given supply branches."""
+    return "(" + " + ".join(f"i(v{supply_net(block)})" for block in blocks) + ")"
 
 
 def deck(title, banner, accesses, control, saves, initial="", options="", stop_clock_after=None,
@@ -144,7 +159,8 @@ def deck(title, banner, accesses, control, saves, initial="", options="", stop_c
         node = pin.lower()
         lines.append(wrap(f"V{node} {node}_source 0 {wave}"))
         lines.append(f"R{node} {node}_source {node} {ohms}")
-    lines += ["", RULE, "* Macro and output loads", RULE, macro_instance()]
+    lines += ["", RULE, "* Block supplies", RULE] + macro_lines()
+    lines += ["", RULE, "* Output loads", RULE]
     lines += [f"Cq{bit} q{bit} 0 {Q_LOAD_FF:g}f" for bit in range(BITS)]
     if initial:
         lines += ["", RULE, "* Initial cell states", RULE]

@@ -94,6 +94,12 @@ module flebit_ctrl (
     (* keep *) sg13g2_dlygate4sd3_1 u_phase_delay_1 (.A(access_clock_b),   .X(access_delay_1_b));
     (* keep *) sg13g2_dlygate4sd3_1 u_phase_delay_2 (.A(access_delay_1_b), .X(access_delayed_b));
 
+    // The sense amplifiers reset one delay after precharge is back on. Their
+    // reset edge kicks floating bitlines above VDD through the input pair.
+    logic access_delay_3_b;
+
+    (* keep *) sg13g2_dlygate4sd3_1 u_phase_delay_3 (.A(access_delayed_b), .X(access_delay_3_b));
+
     // --------------------------------------------------------------------------
     // Phase outputs
     // --------------------------------------------------------------------------
@@ -111,9 +117,12 @@ module flebit_ctrl (
     (* keep *) sg13g2_nand2_2 u_column_write_nand (.A(WL_EN), .B(write_q), .Y(column_write_b));
     (* keep *) sg13g2_inv_4 u_column_write_inv (.A(column_write_b), .Y(WEN_COL));
 
-    // Clock low and read registered. CLK reaches this gate directly, so at the
-    // rising edge the output falls before read_q can change.
-    (* keep *) sg13g2_nor2b_1 u_sense_nor (.A(CLK), .B_N(read_q), .Y(sense_enable));
+    // sense pulse from the falling edge until the third delay. CLK reaches
+    // the window gate directly, so it closes before read_q can change.
+    logic sense_window;
+
+    (* keep *) sg13g2_nor2b_1 u_sense_nor (.A(CLK), .B_N(read_q), .Y(sense_window));
+    (* keep *) sg13g2_nor2b_1 u_sense_cut (.A(access_delay_3_b), .B_N(sense_window), .Y(sense_enable));
     (* keep *) sg13g2_buf_4 u_sense_buf (.A(sense_enable), .X(SAE));
 
 endmodule
