@@ -57,12 +57,13 @@ The whole-macro benches (overshoot, bitline) simulate the array extracted by
 sense and controller benches are schematics, and the mismatch benches use
 signoff's fixed seeds with 30 samples.
 
-The sense amplifier was being changed while these runs were made. All three
-sense runs simulate the same netlist, ``build/xschem/flebit_sense_amp.spice``
-with md5 43950141b4d9e5cf93f9a3c35d09712e, written from
-``cells/flebit_sense_amp.sch`` with md5 4882321d23a90e67d09e942b6a96b93f, and
-``benches/sense.sp`` with md5 31ceabd4d779e86748874b3849edcc5a. That deck
-also prints the offset found after a Q = 1 history (offset_q1_mv).
+The sense amplifier was being resized while these runs were made. All three
+sense runs simulate the netlist ``build/xschem/flebit_sense_amp.spice`` with
+md5 43950141b4d9e5cf93f9a3c35d09712e, which is also the netlist of the
+committed schematic, and ``benches/sense.sp`` with md5
+31ceabd4d779e86748874b3849edcc5a. That deck also prints the offset found after
+a Q = 1 history (offset_q1_mv), whose row sense_offset_q1 was added after
+these runs.
 
 2 Results
 ---------
@@ -164,8 +165,8 @@ A flip count is the largest of 30 samples.
      - ff, 1.08 V, 85 C, bcs
      - offset_q1_mv, sigma
      - 11.8 mV
-     - at most 15 mV (sense_offset's, no row of its own)
-     - below the limit, not judged
+     - at most 15 mV (sense_offset_q1)
+     - below the limit, run before the row existed
      - crossings_sense_ff_hot
    * - Sense amplifier
      - sense
@@ -180,8 +181,8 @@ A flip count is the largest of 30 samples.
      - ss, 1.08 V, -40 C, bcs
      - offset_q1_mv, sigma
      - 8.9 mV
-     - at most 15 mV (sense_offset's, no row of its own)
-     - below the limit, not judged
+     - at most 15 mV (sense_offset_q1)
+     - below the limit, run before the row existed
      - crossings_sense_ss_bcs
    * - Sense amplifier
      - sense
@@ -196,8 +197,8 @@ A flip count is the largest of 30 samples.
      - ff, 1.32 V, -40 C, wcs
      - offset_q1_mv, sigma
      - 11.2 mV
-     - at most 15 mV (sense_offset's, no row of its own)
-     - below the limit, not judged
+     - at most 15 mV (sense_offset_q1)
+     - below the limit, run before the row existed
      - crossings_sense_ff_wcs
    * - Controller
      - ctrl_phases
@@ -384,8 +385,8 @@ A flip count is the largest of 30 samples.
      - restore_mv
      - 0.020 mV
      - at most 10 mV
-     - below the limit, not judged (section 4)
-     - crossings_macro_ff_hot
+     - met
+     - crossings_bitline_ff_hot
    * - Array and read path
      - bitline
      - ss, 1.08 V, -40 C, bcs
@@ -440,7 +441,7 @@ A flip count is the largest of 30 samples.
      - standby_ua
      - 0.000202 uA
      - at most 1 uA
-     - below the limit, not judged (section 4)
+     - met
      - crossings_leakage_ss_cold
    * - Array standby leakage
      - leakage
@@ -499,15 +500,16 @@ The bitline split grew from 1.788 ns (crossings_macro_ss_bcs, same transistors
 and nominal extracted wiring) to 1.799 ns, and the restore figure did not
 change. Neither file under ``build/`` is kept in the repository.
 
-4 Figures not judged
---------------------
+4 Figures first left unjudged
+-----------------------------
 
-signoff left two figures unjudged, reporting for each that it seems not to be
-printed in its row's unit: restore_mv at ff, 1.08 V and 85 C (0.020 mV) and
-standby_ua at ss, 1.08 V and -40 C (0.000202 uA). Both values are read from
-the run's log and are below their limits. The bitline bench in
-``signoff/flebit.toml`` and the leakage bench in ``signoff/flebit_array.toml``
-need ``as_printed`` for these figures before either crossing can be judged.
+In the first runs signoff left two figures unjudged, reporting for each that it
+seems not to be printed in its row's unit: restore_mv at ff, 1.08 V and 85 C
+(0.020 mV) and standby_ua at ss, 1.08 V and -40 C (0.000202 uA). The bitline
+bench in ``signoff/flebit.toml`` and the leakage benches now list these
+figures in ``as_printed``, and both crossings were run again
+(crossings_bitline_ff_hot and crossings_leakage_ss_cold), which gave the same
+values and judged both as met.
 
 5 Not run
 ---------

@@ -125,3 +125,118 @@ first needs the routed controller, which is not built yet.
        direction for both polarities on every column, and the slower is
        reported. The precharge residue at the read edge is a row of its own.
      - bitline_split row and own row bitline_restore (at most 10 mV).
+
+3 Review of the first landing
+-----------------------------
+
+The landed macro was read as netlists and waveforms, with the project's own
+testbenches run in copies of the project. Each finding below was reproduced
+where a figure from this project is given, and the run that made it is named.
+Runs named D are single-bench ``signoff sim`` runs listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - SAE fell at the rising edge that releases precharge, so the sense
+       amplifiers' reset kicked the floating bitlines through the input
+       pair. Read after read at ss, 1.08 V, -40 C with the extracted array,
+       the bitlines rose 330.6 mV above VDD before the wordline opened
+       (run D2, the controller of the first landing in a copy).
+     - high
+     - SAE is now a pulse from the falling edge to a third delay cell, and
+       falls while precharge is back on. The same case gives 27.1 mV
+       (run D1).
+     - Own row bitline_overshoot (overshoot bench, read after read and read
+       after write, every corner, both temperature ends, at most 100 mV);
+       own rows phase_sense_reset and phase_sense_settled on the controller.
+   * - R11
+     - The 0.9 VDD state check was applied with a wordline open, and the
+       pull-down was grown to 0.70/0.13 um to pass it.
+     - medium
+     - Every state check is taken with the wordlines closed. The cell was
+       resized before it was drawn (pull-down 0.30/0.13 um, access
+       0.15/0.13 um, pull-up 0.15/0.18 um) for area against the margin
+       targets, and has not been resized since.
+     - read_snm and write_margin rows; the state checks in the pattern,
+       energy, leakage and write benches.
+   * - R12
+     - Read energy was 1.91 pJ on the schematic against the 2 pJ limit on the
+       extracted array, with no split by block.
+     - medium
+     - The whole-macro decks feed each block from its own supply source, and
+       the energy bench prints the read energy of each branch (controller,
+       decoder and wordlines, array and precharge, write drivers, sense
+       amplifiers with Q). The sense amplifier was resized, which took its
+       branch from 0.844 to 0.748 pJ and the read from 1.921 to 1.810 pJ at
+       tt on the extracted array (runs D4 and D7). The aim of about 1.6 pJ
+       was not reached (design failure 2.6).
+     - read_energy row on the extracted array; the split printed by the energy
+       bench and recorded in the README.
+   * - R13
+     - The offset bench reset the latch to Q = 0 before every decision, so
+       the offset after a Q = 1 history was never judged.
+     - medium
+     - The offset bench runs its search a second time, each step after a
+       first decision that leaves Q = 1, and prints offset_q1_mv.
+     - Own row sense_offset_q1, sigma of 30 samples at tt, ss, ff, sf and fs,
+       at most 15 mV.
+   * - R14
+     - The pattern bench took 15 to 17 minutes a run on the schematic against
+       a 26-minute limit, before the extracted array added its wiring.
+     - medium
+     - The pattern run was measured with the extracted array (run D6, 23
+       minutes at tt with every core busy). Its step limit went from 0.1 to
+       0.3 ns, which took 14 % off a run and moved the bitline split by 1 ps
+       (run D8). No pattern, word or cycle was removed.
+     - Pattern CPU time and CI wall time with the extracted array in the
+       README.
+
+4 Review of the changed plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - With the array extracted, its inner nets are xr0c0_q and signoff renames
+       a probe only where the extracted instance comes first in its name, so
+       the whole-macro decks' xdut.xarray.xr0c0.q probes and .ic lines would
+       point at missing nets.
+     - high
+     - The whole-macro decks instantiate the controller, decoder, array,
+       write drivers and sense amplifiers at deck level from the generator
+       that also writes the top-level netlist, so every probe starts with
+       xarray. Tried first with the overshoot bench at ss (run D1), whose
+       .ic lines were renamed to xarray.xr0c0_q.
+     - function, bitline_split, bitline_overshoot and read_energy rows on the
+       extracted array, whose state checks read every cell.
+   * - R16
+     - The write bench checked its first saved point against 0.9 VDD with its
+       wordline already open, which alone forced the oversized pull-down.
+     - high
+     - The bench saves from 0 and checks 0.9 VDD before the wordline rises.
+       At the start of the sweep only the polarity is checked.
+     - write_margin row; the tests of a sweep that starts flipped and of a
+       read bump with the wordline open.
+   * - R17
+     - The extracted wiring is fixed capacitance, so the wcs and bcs corners
+       no longer move the array's wiring.
+     - low
+     - In one ss run the extracted wiring capacitance was scaled by 1.1 by
+       hand, and the split moved from 1.788 to 1.799 ns (crossings table,
+       section 3). The other wiring crossings change only the kit's
+       resistors and capacitors outside the array.
+     - Crossings table.

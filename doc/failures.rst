@@ -33,6 +33,15 @@ of sign-off run A in the README where that run covers them.
     The lobes are now split at the metastable crossing, and curves with no
     such crossing give a margin of zero.
 
+1.4 Pull-down sized for a check taken at the wrong time
+    The 0.70 um pull-down of 1.1 was chosen to pass a state check that the
+    write bench took with its wordline already open, where a read lifts the
+    low node by design. Once every check was moved to a time with the
+    wordlines closed, the pull-down went back to 0.30/0.13 um, chosen from
+    30-sample runs of the snm and write benches before the cell was drawn
+    (0.25 um gave 97 mV read SNM, a 0.13 um pull-up length lost the write
+    margin target).
+
 2 Sense amplifier
 -----------------
 
@@ -57,6 +66,26 @@ of sign-off run A in the README where that run covers them.
 2.4 Slow resolution at ss
     The 0.3 um tail and the 0.15 um NAND pull-up made Q take 0.87 to 0.90 ns
     after SAE at ss. A 0.4 um tail and 0.4 um NAND PMOS bring it to 0.71 ns.
+
+2.5 Sense reset kicking the bitlines
+    SAE stayed high for the whole low clock phase and fell at the rising edge,
+    where precharge is released. The StrongARM's internal nodes then reset
+    through the input pair's gate capacitance onto floating bitlines, which
+    rose 330.6 mV above VDD before the next wordline opened (run D2). SAE
+    is now a pulse that ends one delay cell after precharge is back on, which
+    leaves 27.1 mV (run D1).
+
+2.6 Sense energy held by the offset target
+    The sense path took 0.844 pJ of a 1.921 pJ read at tt on the extracted
+    array (run D4). A narrower tail, smaller set and clear stages and output
+    inverter, and an input pair in four fingers saved about 9 % a column, to
+    0.748 pJ (run D7), and moved the decision at ss from 0.65 to 0.71 ns
+    after SAE to 0.76 to 0.88 ns in the sense bench. In scratch decks of the
+    amplifier alone, the drain-node reset of the input pair took 20 to 23 fJ
+    of each decision, and halving the input pair's area saved about 10 fJ
+    but left the pair alone at about 10.8 mV of offset sigma, with the latch
+    adding about 9 mV. The 1.6 pJ aim for the read therefore needs another
+    sense circuit or a self-timed wordline, and is left open.
 
 3 Controller
 ------------

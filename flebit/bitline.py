@@ -67,7 +67,7 @@ def control(accesses):
 def deck_text():
     accesses = sequence()
     saves = ["v(clk)", "v(vdd)"] + [f"v({line}{column})" for column in range(BITS) for line in ("bl", "blb")]
-    initial = stimulus.initial_states("xarray", lambda word, column: (word + column) % 2)
+    initial = stimulus.initial_states("xarray", stimulus.checkerboard)
     return stimulus.deck("flebit bitline split testbench",
                          "bitline.sp  split on the farthest row, both polarities",
                          accesses, control(accesses), saves, initial=initial)

@@ -18,10 +18,6 @@ SETTLE_NS = 30
 STOP_NS = 40
 
 
-def checkerboard_bit(word, column):
-    return (word + column) % 2
-
-
 def deck_text():
     rule = stimulus.RULE
     ports = " ".join(f"bl{c} blb{c}" for c in range(BITS)) + " " + " ".join(f"wl{r}" for r in range(WORDS))
@@ -44,7 +40,7 @@ def deck_text():
     lines += [f"Rwl{r} off wl{r} 1k" for r in range(WORDS)]
     lines += ["", rule, "* Array", rule, stimulus.wrap(f"Xarray {ports} pre_b vdd 0 flebit_array")]
     lines += ["", rule, "* Checkerboard state", rule]
-    lines += [stimulus.wrap(card) for card in stimulus.initial_states(PREFIX, checkerboard_bit).split("\n")]
+    lines += [stimulus.wrap(card) for card in stimulus.initial_states(PREFIX, stimulus.checkerboard).split("\n")]
     saves = ["i(vdd)"] + stimulus.cell_nodes(PREFIX)
     lines += ["", rule, "* Analysis", rule,
               "* The cells settle from their .ic state within a few ns; the current is averaged after that.",

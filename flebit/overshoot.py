@@ -50,7 +50,7 @@ def deck_text():
     accesses = sequence()
     saves = ["v(clk)", "v(vdd)", f"v(wl{ROW})", f"v(wl{NEIGHBOUR})", "v(pre_b)", "v(sae)"]
     saves += [f"v({line}{column})" for column in range(BITS) for line in ("bl", "blb")]
-    initial = stimulus.initial_states("xarray", lambda word, column: (word + column) % 2)
+    initial = stimulus.initial_states("xarray", stimulus.checkerboard)
     return stimulus.deck("flebit bitline overshoot testbench",
                          "overshoot.sp  bitlines above VDD before the wordline opens",
                          accesses, control(accesses), saves, initial=initial)

@@ -23,8 +23,9 @@ Q_LOAD_FF = 10.0
 CLOCK_OHMS = 200
 INPUT_OHMS = 1000
 
-RULE = "* " + "-" * 78
-BANNER = "* " + "=" * 78
+RULE = top.RULE
+BANNER = top.BANNER
+wrap = top.wrap
 
 NETLISTS = [
     "../spice/flebit_decoder.spice",
@@ -114,19 +115,6 @@ def input_waveforms(accesses, stop_clock_after=None):
     return waves
 
 
-def wrap(line, width=100):
-    """Continuation lines keep long PWL sources readable."""
-    words, lines, current = line.split(), [], ""
-    for word in words:
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines)
-
-
 def supply_net(block):
     return f"vdd_{block}"
 
@@ -175,6 +163,11 @@ def deck(title, banner, accesses, control, saves, initial="", options="", stop_c
     lines.append(f".tran 0.05n {stop:.3f}n 0 {max_step_ns:g}n")
     lines += ["", ".control", "run", control.rstrip(), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def checkerboard(word, column):
+    """Stored bit of a checkerboard, the starting state of most whole-macro decks."""
+    return (word + column) % 2
 
 
 def initial_states(prefix, bit):

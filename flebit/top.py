@@ -25,6 +25,7 @@ PORTS = (["CLK", "RST_N", "CE", "WE"] + [f"A{bit}" for bit in range(ADDRESS_BITS
 
 
 def wrap(line, width=100):
+    """Continuation lines keep long instance and source lines readable."""
     words, lines, current = line.split(), [], ""
     for word in words:
         if current and len(current) + len(word) + 1 > width:
