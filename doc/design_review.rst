@@ -152,7 +152,9 @@ Runs named D are single-bench ``signoff sim`` runs listed in the README.
      - high
      - SAE is now a pulse from the falling edge to a third delay cell, and
        falls while precharge is back on. The same case gives 27.1 mV
-       (run D1).
+       (run D1). The reset still lifts the bitlines 106 mV for about 0.2 ns
+       under precharge at ff, 1.32 V, -40 C (run D12), which stands in the
+       pending list.
      - Own row bitline_overshoot (overshoot bench, read after read and read
        after write, every corner, both temperature ends, at most 100 mV);
        own rows phase_sense_reset and phase_sense_settled on the controller.

@@ -87,6 +87,17 @@ of sign-off run A in the README where that run covers them.
     adding about 9 mV. The 1.6 pJ aim for the read therefore needs another
     sense circuit or a self-timed wordline, and is left open.
 
+2.7 Reset kick under precharge
+    With the pulsed SAE the bitlines are restored to VDD before the sense
+    amplifiers reset, but at ff, 1.32 V and -40 C the reset edge still lifts
+    every bitline 106 mV above VDD for about 0.2 ns, with every wordline
+    closed, before precharge pulls them back within 0.3 ns (run D12). One
+    more delay cell before SAE falls gave 111 mV, so the kick comes through
+    the input pair's 4 um gates whatever the precharge state, and the
+    0.6 um precharge devices cannot hold the bitlines against it. Isolating
+    the inputs or a smaller input pair would remove it. It is not fixed and
+    stands in the pending list.
+
 3 Controller
 ------------
 

@@ -28,15 +28,55 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
 
 ## 2 Results
 
-@RESULTS@
+The table gives the specification's rows and the project's own rows as they stood after run B, the single run of `.ci/run` on a clean clone of commit c2c9895 with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and SIGNOFF OPEN on `signoff/flebit.toml`, 2501 s of wall time on 8 cores). "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout, with the other blocks as schematics, and are marked "extracted array". The cell, sense, write-driver and controller rows simulate schematics alone.
+
+| Row | Limit | Worst | Where | Status (run B) |
+|---|---|---|---|---|
+| function_typical, pattern errors | 0 bits | 0 | tt | met, extracted array |
+| function_corners, pattern errors | 0 bits | 0 | all five corners | met, extracted array |
+| bitline_split, 100 mV split on row 15 | at most 3 ns | 1.93 ns | ss, 1.08 V, 85 C | met, extracted array |
+| sense_offset, sigma of 30 samples | at most 15 mV | 11.4 mV | fs | met, schematic |
+| read_snm, mean - 3 sigma of 30 samples | at least 60 mV | 109.5 mV | ff, 1.08 V, 85 C | met, schematic |
+| write_margin, mean - 3 sigma of 30 samples | at least 120 mV | 212.6 mV | sf, 1.08 V, -40 C | met, schematic |
+| standby_leakage, array and precharge row | at most 1 uA | 0.414 uA | ff, 1.32 V, 85 C | met, extracted array |
+| read_energy, whole macro per read | at most 2 pJ | 1.810 pJ | tt | met, extracted array |
+| model_agreement | at most 15 % | not measured | | pending, no model yet |
+| logic_bench, logic_reset | 0 | not measured | | pending, not built yet |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not measured | | pending, not built yet |
+| function_low_voltage (stretch) | 0 bits | 0 | tt, 0.9 V | met, extracted array |
+| bitline_split_typical (stretch) | at most 2 ns | 1.22 ns | tt | met, extracted array |
+| bitline_restore (own), precharge residue at a read edge | at most 10 mV | 0.0004 mV | ss, 1.08 V, 85 C | met, extracted array |
+| bitline_overshoot (own), bitlines above VDD before the wordline opens | at most 100 mV | 35.5 mV | ff, -40 C | met, extracted array |
+| sense_offset_q1 (own), sigma after a Q = 1 decision | at most 15 mV | 11.5 mV | fs | met, schematic |
+| write_driver_flips (own), missed writes of a mismatched cell | 0 | 0 | sf and ss, 1.08 V, both ends, 30 samples | met, schematic |
+| phase_precharge_off (own) | at least 0.2 ns | 0.49 ns | ff, -40 C | met, controller only |
+| phase_address (own) | at least 0.2 ns | 0.23 ns | ff, -40 C | met, controller only |
+| phase_wordline_off (own) | at least 0.2 ns | 0.43 ns | ff, -40 C | met, controller only |
+| phase_sense_reset (own), precharge on before SAE falls | at least 0.1 ns | 0.22 ns | ff, -40 C | met, controller only |
+| phase_sense_settled (own), SAE low before the next rising edge | at least 0.2 ns | 3.04 ns | ss, 85 C | met, controller only |
+| phase_sae_on_write, phase_write_on_read, phase_reset, phase_idle, phase_registers (own) | 0 | 0 | all corners, both ends | met, controller only |
+| array_standby_leakage (array configuration) | at most 1 uA | 0.414 uA | ff, 1.32 V, 85 C | met, extracted |
+| latchup_tie_distance (own, array configuration), LU.b | at most 20 um | 12.5 um | drawn array | met |
+| wide_metal_spacing (own, array configuration) | 0 places | 0 | drawn array | met |
+
+signoff reports every whole-macro row as "met on the schematic" because the controller, decoder, write drivers and sense amplifiers have no layout. The planted faults were caught in run B: the dropped substrate-tie contacts of `tests/faults/layout_dropped_tie.patch` fail LVS, and the narrowed sense input pair of `tests/faults/sense_narrow_input.patch` fails sense_offset (20.0 to 22.4 mV sigma at the five corners in a patched copy). The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.053 uA at tt in run B.
+
+In the bitline testbench at ss, 1.08 V and -40 C (run D10), the StrongARM decides 0.31 ns after SAE rises and precharge turns back on 0.76 ns after it. The largest excursion of any bitline above VDD in a read is 106 mV at ff, 1.32 V and -40 C (run D12), for about 0.2 ns when SAE falls under precharge with every wordline closed, and the bitlines are back at VDD within 0.3 ns (design failure 2.7). The bitline_overshoot row, which covers the time from the rising edge to the wordline's rise, does not see it, so it stands in the pending list.
+
+Every item still open is listed in `signoff/pending`, which CI prints.
 
 ## 3 Read energy by block
 
 Each whole-macro testbench feeds the controller, the decoder with its wordline drivers, the array with its precharge row, the write drivers and the sense amplifiers (with their Q loads) from supply sources of their own, and the energy testbench prints the read energy drawn from each. The table gives the split at tt on the extracted array.
 
-| Branch | Run D4 (pJ) | Run D7 (pJ) | @RUNB@ (pJ) |
+| Branch | Run D4 (pJ) | Run D7 (pJ) | Run B (pJ) |
 |---|---|---|---|
-@SPLIT@
+| Controller (PRE_B, WL_EN and SAE drivers) | 0.570 | 0.563 | 0.563 |
+| Decoder and wordlines | 0.068 | 0.068 | 0.068 |
+| Array and precharge | 0.440 | 0.431 | 0.431 |
+| Write drivers | 0.000 | 0.000 | 0.000 |
+| Sense amplifiers and Q loads | 0.844 | 0.748 | 0.748 |
+| Read, total | 1.921 | 1.810 | 1.810 |
 
 Run D4 has the sense amplifier of the first landing and run D7 the resized one, both with the pulsed SAE. The sense path and the controller, which drives PRE_B and SAE, take two thirds of a read. The bitlines swing nearly rail to rail on every read because the wordline stays open until the falling edge, which costs the array branch about 0.43 pJ. The aim of about 1.6 pJ was not reached (design failure 2.6 in doc/failures.rst).
 
@@ -60,13 +100,13 @@ The array is drawn by `scripts/draw_array.py` (KLayout's Python module) and writ
 | Cell | Size | Area |
 |---|---|---|
 | flebit_bitcell | 3.28 x 1.50 um | 4.92 um2 |
-| flebit_array (cells, two tap rows, precharge row) | 53.1 x 29.4 um | @AREA@ um2 |
+| flebit_array (cells, two tap rows, precharge row) | 53.1 x 29.4 um | 1561.1 um2 |
 
 ![Drawn array](doc/flebit_array.png)
 
 ![One bitcell](doc/flebit_bitcell.png)
 
-`signoff/flebit_array.toml` judges the drawn array alone: the kit's DRC deck, an LVS match against the schematic of the half cell, precharge cell, bitcell and array, the standby leakage row on the extracted netlist, and two rules measured by the project's own script (`scripts/layout_rules.py`): the largest distance from any N+ area outside a well to a substrate tie (LU.b) and the wide-metal spacings, which the kit's deck checks only in part. `signoff/flebit.toml` simulates the extracted array in every whole-macro testbench. @ARRAYRUN@
+`signoff/flebit_array.toml` judges the drawn array alone: the kit's DRC deck, an LVS match against the schematic of the half cell, precharge cell, bitcell and array, the standby leakage row on the extracted netlist, and two rules measured by the project's own script (`scripts/layout_rules.py`): the largest distance from any N+ area outside a well to a substrate tie (LU.b) and the wide-metal spacings, which the kit's deck checks only in part. `signoff/flebit.toml` simulates the extracted array in every whole-macro testbench. In run B the array had zero DRC errors, matched in LVS, carried 707.7 fF of extracted wiring, and met its rows with 0.414 uA of standby leakage, 12.5 um to the farthest substrate tie and no wide-metal spacing violation (SIGNOFF PASS).
 
 ## 6 Set-up
 
@@ -81,7 +121,9 @@ make test
 
 ## 7 Run time
 
-@RUNTIME@
+In run B the five pattern runs at tt, ss, ff, sf and fs started together and took 17 to 19 minutes of wall time each (02:28 to 02:45 to 02:47), and the run at 0.9 V, which started when a core came free, took 16 minutes. Each ran on one core while eight simulations ran together, so its wall time is close to its CPU time. With the extracted array and the former 0.1 ns step limit, the run at tt had taken 23 minutes (run D6). The step limit is now 0.3 ns, which took 14 % off a bitline run and changed its split by 1 ps against 0.1 ns, both 24 ps from a run with a 10 ps step at reltol 1e-4 (run D8). The run limit is 30 minutes, 1.5 times the slowest run at 20 minutes.
+
+Run B took 2501 s (42 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 2093 s and the planted sense fault 378 s. This is more than 30 minutes: the sixth pattern run starts only after the first five finish, and the fault reruns the sense bench, which now runs two offset searches a sample, at five corners. The run order is signoff's, so this stands in the pending list.
 
 ## 8 Runs
 
@@ -97,6 +139,10 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | D8 | bitline deck of a tt run, rerun by ngspice with step limits of 0.1, 0.2 and 0.3 ns and a 10 ps reference at reltol 1e-4 | commit f142244 |
 | M1 | `signoff sim signoff/flebit.toml snm --samples 300 -j 2` | cell of commit eb1ab60, unchanged since |
 | M2 | `signoff sim signoff/flebit.toml write --samples 300 -j 2` | as M1 |
+| D9 | `signoff sim signoff/flebit.toml sense --corner ff,sf,fs --samples 30 -j 2` | commit f142244 |
+| D10 | bitline deck of D9's state at ss, 1.08 V, -40 C, rerun by ngspice with SAE, PRE_B, wordlines and sense nodes saved | commit f142244 |
+| D11 | `signoff sim signoff/flebit.toml pattern --corner ss` | commit f142244 with the 0.3 ns step limit |
+| D12 | overshoot deck of run B at ff, -40 C, rerun by ngspice with its waveforms written; once more with a fourth delay cell before SAE falls | commit c2c9895 |
 | M3 | `signoff sim signoff/flebit.toml sense --corner fs --samples 300 -j 4` | commit f142244 |
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
@@ -108,11 +154,11 @@ The table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf schematics (half cell, precharge, write driver, sense amplifier, predecoder, row driver) |
-| spice/ | SPICE above the leaves: bitcell, array (typed by scripts/make_array.py), decoder, top level |
+| spice/ | SPICE above the leaves: bitcell, array (written by scripts/make_array.py), decoder, top level (written by flebit/top.py) |
 | rtl/, synth/ | controller SystemVerilog and its Yosys script |
-| scripts/ | array netlist writer, controller netlist writer with the kit's pin order |
-| flebit/ | Python package: butterfly and write-margin extraction, whole-macro deck generators, error count |
+| scripts/ | array netlist writer, controller netlist writer with the kit's pin order, array layout script, layout pictures, own layout rule script, configuration of the corner crossings |
+| flebit/ | Python package: top level and whole-macro deck generators, butterfly and write-margin extraction, error count |
 | benches/ | ngspice testbenches, some generated by the flebit package |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design failures |
-| tests/ | pytest tests; tests/cases holds inputs written for them |
+| signoff/ | sign-off configurations of the macro and of the drawn array, locked limits and the pending list |
+| doc/ | design review table, design failures, corner crossings, layout pictures |
+| tests/ | pytest tests; tests/cases holds inputs written for them and tests/faults the planted faults |
