@@ -91,7 +91,7 @@ Run D4 has the sense amplifier of the first landing and run D7 the resized one, 
 | sense_offset | fs | -0.62 mV | 10.74 mV | -32.8 mV | sigma at most 15 mV | M3 |
 | sense_offset_q1 | fs | 0.82 mV | 10.82 mV | -31.6 mV | sigma at most 15 mV | M3 |
 
-The two offset rows judge sigma alone. They were run with 300 samples at fs only, the worst corner of the 30-sample runs, because each sample runs two offset searches (about 21 s), so all five corners would take about nine hours of CPU time. `make margins300` runs every corner of all three rows.
+The two offset rows judge sigma alone. The 300-sample runs of every other corner (run M4) gave smaller sigmas: 10.11 and 10.23 mV at tt, 8.90 and 8.93 mV at ss, 10.39 and 10.60 mV at ff, 9.06 and 9.11 mV at sf, for sense_offset and sense_offset_q1. M3 and M4 together are the sense part of `make margins300`, run as two commands.
 
 ## 5 Layout
 
@@ -144,6 +144,7 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | D11 | `signoff sim signoff/flebit.toml pattern --corner ss` | commit f142244 with the 0.3 ns step limit |
 | D12 | overshoot deck of run B at ff, -40 C, rerun by ngspice with its waveforms written; once more with a fourth delay cell before SAE falls | commit c2c9895 |
 | M3 | `signoff sim signoff/flebit.toml sense --corner fs --samples 300 -j 4` | commit f142244 |
+| M4 | `signoff sim signoff/flebit.toml sense --corner tt,ss,ff,sf --samples 300 -j 8` | commit 21c0ab2 |
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
