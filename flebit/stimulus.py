@@ -9,8 +9,8 @@ import sys
 
 from flebit import top
 
-WORDS = 16
-BITS = 16
+WORDS = top.WORDS
+BITS = top.BITS
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.08
