@@ -37,30 +37,56 @@ def reads(accesses):
 
 
 def control(accesses):
-    lines = ["let split = 0", "let restore = 0", "let half = v(vdd)[0] / 2"]
-    for column in range(BITS):
-        lines.append(f"let split{column} = v(bl{column}) - v(blb{column})")
-        lines.append(f"let droop{column} = v(vdd) - (v(bl{column}) + v(blb{column}) - abs(split{column})) / 2")
-    for cycle, data in reads(accesses):
-        edge = stimulus.edge_ns(cycle)
-        clock = f"clock_edge{cycle}"
-        lines.append(f"meas tran {clock} when v(clk)=$&half rise=1 td={edge - 1:g}n")
-        for column in range(BITS):
-            sign = "" if data >> column & 1 else "-"
-            lines.append(f"let signed = {sign}split{column}")
-            name = f"split{cycle}c{column}"
-            lines.append(f"meas tran {name} when signed={SPLIT_V:g} rise=1 td={edge:g}n")
-            lines.append(f"if {name} - {clock} > split")
-            lines.append(f"  let split = {name} - {clock}")
-            lines.append("end")
-
-            # Precharge residue at the read edge
-            residue = f"residue{cycle}c{column}"
-            lines.append(f"meas tran {residue} find droop{column} at={edge:g}n")
-            lines.append(f"if {residue} > restore")
-            lines.append(f"  let restore = {residue}")
-            lines.append("end")
-    lines += ["let split_ns = split * 1e9", "let restore_mv = restore * 1e3", "print split_ns restore_mv"]
+    read_list = reads(accesses)
+    edges = [stimulus.edge_ns(cycle) for cycle, _data in read_list]
+    lines = [
+        "let split = 0",
+        "let restore = 0",
+        "let half = v(vdd)[0] / 2",
+        "compose read_cycles values " + " ".join(str(cycle) for cycle, _data in read_list),
+        "compose read_edges values " + " ".join(f"{edge:g}" for edge in edges),
+        "compose read_data values " + " ".join(str(data) for _cycle, data in read_list),
+        "",
+        "let read = 0",
+        "while read < length(read_cycles)",
+        "  let cycle = read_cycles[read]",
+        "  let edge = read_edges[read]",
+        "  let data = read_data[read]",
+        "  let clock_from = edge - 1",
+        '  set kk = "$&cycle"',
+        '  set edge_ns = "$&edge"',
+        '  set clock_ns = "$&clock_from"',
+        "  meas tran clock_edge{$kk} when v(clk)=$&half rise=1 td={$clock_ns}n",
+        "  let clock = clock_edge{$kk}",
+        "",
+        "  let column = 0",
+        f"  while column < {BITS}",
+        '    set cc = "$&column"',
+        "    let difference = v(bl{$cc}) - v(blb{$cc})",
+        "    let bit = floor(data / 2^column) % 2",
+        "    let signed = (2 * bit - 1) * difference",
+        f"    meas tran split{{$kk}}c{{$cc}} when signed={SPLIT_V:g} rise=1 td={{$edge_ns}}n",
+        "    let delay = split{$kk}c{$cc} - clock",
+        "    if delay > split",
+        "      let split = delay",
+        "    end",
+        "",
+        "    * Precharge residue at the read edge",
+        "    let droop = v(vdd) - (v(bl{$cc}) + v(blb{$cc}) - abs(difference)) / 2",
+        "    meas tran residue{$kk}c{$cc} find droop at={$edge_ns}n",
+        "    let residue = residue{$kk}c{$cc}",
+        "    if residue > restore",
+        "      let restore = residue",
+        "    end",
+        "    let column = column + 1",
+        "  end",
+        "  let read = read + 1",
+        "end",
+        "",
+        "let split_ns = split * 1e9",
+        "let restore_mv = restore * 1e3",
+        "print split_ns restore_mv",
+    ]
     return "\n".join(lines)
 
 

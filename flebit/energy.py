@@ -59,11 +59,10 @@ def deck_text():
     ]
     control = "\n".join(control)
     saves = ["v(clk)", "v(vdd)"] + [f"i(v{stimulus.supply_net(block)})" for block in BLOCKS] + [f"v(q{bit})" for bit in range(stimulus.BITS)]
-    saves += stimulus.cell_nodes(PREFIX)
     initial = stimulus.initial_states(PREFIX, stimulus.checkerboard)
     return stimulus.deck("flebit read energy testbench", "energy.sp  read energy and idle current",
                          accesses, control, saves, initial=initial, stop_clock_after=len(accesses),
-                         stop_at_ns=idle_to + 0.5)
+                         stop_at_ns=idle_to + 0.5, setup=stimulus.cell_saves(PREFIX))
 
 
 def main(argv=None):

@@ -41,12 +41,11 @@ def deck_text():
     lines += ["", rule, "* Array", rule, stimulus.wrap(f"Xarray {ports} pre_b vdd 0 flebit_array")]
     lines += ["", rule, "* Checkerboard state", rule]
     lines += [stimulus.wrap(card) for card in stimulus.initial_states(PREFIX, stimulus.checkerboard).split("\n")]
-    saves = ["i(vdd)"] + stimulus.cell_nodes(PREFIX)
     lines += ["", rule, "* Analysis", rule,
               "* The cells settle from their .ic state within a few ns; the current is averaged after that.",
-              ".options method=gear reltol=1e-4"]
-    lines += [".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8)]
-    lines += [f".tran 0.1n {STOP_NS}n 0 1n", "", ".control", "run",
+              ".options method=gear reltol=1e-4",
+              ".save i(vdd)"]
+    lines += [f".tran 0.1n {STOP_NS}n 0 1n", "", ".control", stimulus.cell_saves(PREFIX), "run",
               f"meas tran supply_current avg i(vdd) from={SETTLE_NS}n to={STOP_NS}n",
               "let standby_ua = -supply_current * 1e6",
               "print standby_ua",

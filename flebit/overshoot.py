@@ -1,11 +1,13 @@
 # ==============================================================================
-# overshoot.py  bitline excursion above VDD before the wordline opens
+# overshoot.py  bitline excursions above VDD around each read
 # ==============================================================================
 """Write the overshoot deck: python3 -m flebit.overshoot deck benches/overshoot.sp
 
 A read that follows a read, and reads that follow writes, on the farthest row.
 Between the rising edge and the wordline's rise the bitlines must sit at VDD,
 since a bitline above the supply puts more than VDD across the access devices.
+The reset kick is the same excursion from the falling edge of each read to the
+next rising edge, while the sense amplifiers reset under precharge.
 """
 
 import sys
@@ -30,19 +32,55 @@ def sequence():
 
 
 def control(accesses):
-    lines = ["let overshoot = -1", "let half = v(vdd)[0] / 2"]
-    for cycle, _address, _data in stimulus.expected_reads(accesses):
-        edge = stimulus.edge_ns(cycle)
-        wordline = f"wordline{cycle}"
-        lines.append(f"meas tran {wordline} when v(wl{ROW})=$&half rise=1 td={edge:g}n")
-        for column in range(BITS):
-            for line in ("bl", "blb"):
-                peak = f"peak{cycle}{line}{column}"
-                lines.append(f"meas tran {peak} max v({line}{column}) from={edge:g}n to=$&{wordline}")
-                lines.append(f"if {peak} - v(vdd)[0] > overshoot")
-                lines.append(f"  let overshoot = {peak} - v(vdd)[0]")
-                lines.append("end")
-    lines += ["let overshoot_mv = overshoot * 1e3", "print overshoot_mv"]
+    read_list = stimulus.expected_reads(accesses)
+    edges = [stimulus.edge_ns(cycle) for cycle, _address, _data in read_list]
+    lines = [
+        "let overshoot = -1",
+        "let kick = -1",
+        "let half = v(vdd)[0] / 2",
+        "compose read_cycles values " + " ".join(str(cycle) for cycle, _address, _data in read_list),
+        "compose read_edges values " + " ".join(f"{edge:g}" for edge in edges),
+        "",
+        "let read = 0",
+        "while read < length(read_cycles)",
+        "  let cycle = read_cycles[read]",
+        "  let edge = read_edges[read]",
+        f"  let fall = edge + {stimulus.PERIOD_NS / 2:g}",
+        f"  let following = edge + {stimulus.PERIOD_NS:g}",
+        '  set kk = "$&cycle"',
+        '  set edge_ns = "$&edge"',
+        '  set fall_ns = "$&fall"',
+        '  set following_ns = "$&following"',
+        f"  meas tran wordline{{$kk}} when v(wl{ROW})=$&half rise=1 td={{$edge_ns}}n",
+        "  let opened = wordline{$kk}",
+        "",
+        "  let column = 0",
+        f"  while column < {BITS}",
+        '    set cc = "$&column"',
+        "    foreach side bl blb",
+        "      meas tran peak{$kk}{$side}{$cc} max v({$side}{$cc}) from={$edge_ns}n to=$&opened",
+        "      let peak = peak{$kk}{$side}{$cc}",
+        "      if peak - v(vdd)[0] > overshoot",
+        "        let overshoot = peak - v(vdd)[0]",
+        "      end",
+        "",
+        "      * Sense amplifier reset under precharge",
+        "      meas tran kick{$kk}{$side}{$cc} max v({$side}{$cc}) from={$fall_ns}n to={$following_ns}n",
+        "      let peak = kick{$kk}{$side}{$cc}",
+        "      if peak - v(vdd)[0] > kick",
+        "        let kick = peak - v(vdd)[0]",
+        "      end",
+        "    end",
+        "    let column = column + 1",
+        "  end",
+        "  let read = read + 1",
+        "end",
+        "",
+        "let overshoot_mv = overshoot * 1e3",
+        "let reset_kick_mv = kick * 1e3",
+        "print overshoot_mv",
+        "print reset_kick_mv",
+    ]
     return "\n".join(lines)
 
 
@@ -52,7 +90,7 @@ def deck_text():
     saves += [f"v({line}{column})" for column in range(BITS) for line in ("bl", "blb")]
     initial = stimulus.initial_states("xarray", stimulus.checkerboard)
     return stimulus.deck("flebit bitline overshoot testbench",
-                         "overshoot.sp  bitlines above VDD before the wordline opens",
+                         "overshoot.sp  bitlines above VDD around each read",
                          accesses, control(accesses), saves, initial=initial)
 
 

@@ -67,7 +67,7 @@ def initial_states(prefix=PREFIX):
 def deck_text():
     accesses = sequence()
     q_nodes = [f"v(q{bit})" for bit in range(BITS)]
-    saves = ["v(clk)", "v(vdd)"] + q_nodes + stimulus.cell_nodes(PREFIX)
+    saves = ["v(clk)", "v(vdd)"] + q_nodes
     control = "\n".join([
         "set wr_singlescale",
         "set wr_vecnames",
@@ -77,7 +77,8 @@ def deck_text():
     # A 0.3 ns step limit took 14 % off the run and moved the bitline split
     # at tt by 1 ps against 0.1 ns, both 24 ps from a 10 ps reference step.
     return stimulus.deck("flebit pattern testbench", "pattern.sp  checkerboard, inverse and address-in-data",
-                         accesses, control, saves, initial=initial_states(), max_step_ns=MAX_STEP_NS)
+                         accesses, control, saves, initial=initial_states(), max_step_ns=MAX_STEP_NS,
+                         setup=stimulus.cell_saves(PREFIX))
 
 
 def count_errors(table, accesses):

@@ -166,10 +166,9 @@ def test_bitline_reads_opposite_data_after_a_neighbour_write():
 
 def test_bitline_split_sign_follows_data():
     text = bitline.control(bitline.sequence())
-    first = text.index("meas tran split2c0")
-    assert text[:first].rstrip().endswith("let signed = -split0")
-    first = text.index("meas tran split2c1")
-    assert text[:first].rstrip().endswith("let signed = split1")
+    assert "compose read_cycles values 2 5" in text
+    assert f"compose read_data values {bitline.DATA} {bitline.DATA ^ 0xFFFF}" in text
+    assert "let bit = floor(data / 2^column) % 2" in text
 
 
 def test_pwl_levels_follow_sequence():

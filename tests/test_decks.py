@@ -1,0 +1,105 @@
+# ==============================================================================
+# test_decks.py  control loops of the whole-macro decks
+# ==============================================================================
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from flebit import bitline, energy, leakage, overshoot, pattern, stimulus
+from flebit.stimulus import BITS, WORDS
+
+DECKS = {"bitline": bitline, "overshoot": overshoot, "energy": energy, "leakage": leakage, "pattern": pattern}
+CELL_DECKS = ("energy", "leakage", "pattern")
+NGSPICE = shutil.which("ngspice")
+
+
+def control_of(text):
+    return re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)[1]
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", DECKS)
+def test_no_column_is_typed_out(name):
+    control = control_of(DECKS[name].deck_text())
+    assert not re.search(r"\b(bl|blb|split|residue|peak|kick)\d+", control)
+    assert len(re.findall(r"xr\d+c\d+", control)) <= 3
+
+
+@pytest.mark.parametrize("name", CELL_DECKS)
+def test_cells_are_saved_in_a_loop_before_the_run(name):
+    text = DECKS[name].deck_text()
+    control = control_of(text).split("\n")
+    assert not re.search(r"(?m)^\.save .*xr\d+c\d+", text)
+    assert control.count("run") == 1
+    run = control.index("run")
+    assert any(line.strip().startswith("save ") for line in control[:run])
+    assert 'set cell_probe = "xarray.xr0c0.q"' in control[:run]
+    assert control_of(text).count("xarray.xr0c0.q") == 1
+
+
+def test_overshoot_prints_both_figures():
+    control = control_of(overshoot.deck_text())
+    assert "print overshoot_mv" in control and "print reset_kick_mv" in control
+    assert "from={$fall_ns}n to={$following_ns}n" in control
+
+
+# ------------------------------------------------------------------------------
+# Cell loops in ngspice
+# ------------------------------------------------------------------------------
+
+def stand_in_deck(flat, control):
+    """A stand-in array of resistors whose cells hold a checkerboard, with the given control lines."""
+    lines = ["* stand-in array", "Vdd vdd 0 1.2"]
+    if flat:
+        lines.append(".subckt stand_in high low")
+        for row in range(WORDS):
+            for column in range(BITS):
+                one, zero = ("high", "low") if stimulus.checkerboard(row, column) else ("low", "high")
+                lines += [f"Rq{row}_{column} xr{row}c{column}_q {one} 1k",
+                          f"Rqb{row}_{column} xr{row}c{column}_qb {zero} 1k"]
+        lines += [".ends stand_in", "Xarray vdd 0 stand_in"]
+    else:
+        lines += [".subckt cell high low", "Rq q high 1k", "Rqb qb low 1k", ".ends cell",
+                  ".subckt stand_in high low"]
+        for row in range(WORDS):
+            for column in range(BITS):
+                ports = "high low" if stimulus.checkerboard(row, column) else "low high"
+                lines.append(f"Xr{row}c{column} {ports} cell")
+        lines += [".ends stand_in", "Xarray vdd 0 stand_in"]
+    lines += [".tran 0.1n 1n", ".control", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_stand_in(tmp_path, flat, probe=None):
+    assert NGSPICE, "ngspice is not installed, so the cell loops cannot be run"
+    control = "\n".join([stimulus.cell_saves("xarray"), "run", stimulus.cell_state_control("xarray", "cells.txt")])
+    if probe:
+        control = control.replace('"xarray.xr0c0.q"', f'"{probe}"', 1)
+    (tmp_path / "stand_in.sp").write_text(stand_in_deck(flat, control))
+    return subprocess.run([NGSPICE, "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("flat, probe", [(False, None), (True, "xarray.xr0c0_q")])
+def test_cell_states_are_written_for_both_node_forms(tmp_path, flat, probe):
+    done = run_stand_in(tmp_path, flat, probe)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Warning" not in done.stdout + done.stderr
+    cells = stimulus.check_cells(tmp_path / "cells.txt", 1.2)
+    assert list(cells)[:2] == ["xr0c0", "xr0c1"] and list(cells)[-1] == "xr15c15"
+    for row in range(WORDS):
+        for column in range(BITS):
+            q, qb = cells[f"xr{row}c{column}"]
+            assert (q > qb) == bool(stimulus.checkerboard(row, column))
+
+
+def test_unknown_node_form_stops_the_run(tmp_path):
+    done = run_stand_in(tmp_path, True, "xarray.xr0c0:q")
+    assert done.returncode != 0
+    assert "neither the dotted nor the flat" in done.stdout
+    assert not (tmp_path / "cells.txt").exists()
