@@ -112,16 +112,21 @@ while history < 2
       let expected = 1
     end
 
+    * The search steps are limited to 7.5 ps instead of 5 ps. This took a
+    * quarter off the CPU time of a sample and moved no offset by more than
+    * 0.08 mV over 30 samples at fs and at ss. A 10 ps limit moved offsets
+    * by up to 0.12 mV, and q_glitch_mv by 5 %, so the reads at 100 mV keep
+    * 5 ps.
     if history = 0
       alterparam split1 = $trial
       reset
-      tran 5p 4.8n
+      tran 5p 4.8n 0 7.5p
       let before_fall = time lt 3.9e-9
     else
       alterparam split1 = 0.1
       alterparam split2 = $trial
       reset
-      tran 5p 9.4n
+      tran 5p 9.4n 0 7.5p
       let before_fall = time lt 8.9e-9
       let first_read = time lt 5.9e-9
       let q_first = v(q)[mean(first_read) * length(time)]
