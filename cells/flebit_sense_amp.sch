@@ -68,25 +68,25 @@ C {lab_pin.sym} 580 -230 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 580 -170 0 0 {name=l27 lab=clear_n}
 C {lab_pin.sym} 580 -200 0 0 {name=l28 lab=VDD}
 T {PMOS latch: matched to MLATPL} 620 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 0 {name=MRSTSL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -200 0 0 {name=MRSTSL l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -200 0 0 {name=l29 lab=SAE}
 C {lab_pin.sym} 1140 -230 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 1140 -170 0 0 {name=l31 lab=set_n}
 C {lab_pin.sym} 1140 -200 0 0 {name=l32 lab=VDD}
-T {reset: 0.3 um, because at 0.15 um its mismatch raised the offset sigma by 0.7 mV at tt} 1180 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MRSTSR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset: weak, so precharge holds the bitlines while the input pair's channel charge leaves. At ff, 1.32 V, -40 C 0.3/0.13 lifted them 106 mV above VDD and 0.15/0.26 lifts them 47 mV, for the same gate area on SAE and 0.4 mV more offset sigma at fs} 1180 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MRSTSR l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -200 0 0 {name=l33 lab=SAE}
 C {lab_pin.sym} 1700 -230 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 1700 -170 0 0 {name=l35 lab=clear_n}
 C {lab_pin.sym} 1700 -200 0 0 {name=l36 lab=VDD}
 T {reset: matched to MRSTSL} 1740 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 60 0 0 {name=MRSTDL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 60 0 0 {name=MRSTDL l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 60 0 0 {name=l37 lab=SAE}
 C {lab_pin.sym} 1140 30 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 1140 90 0 0 {name=l39 lab=drain_bl}
 C {lab_pin.sym} 1140 60 0 0 {name=l40 lab=VDD}
-T {reset: clears drain_bl so no decision is remembered} 1180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 60 0 0 {name=MRSTDR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset: clears drain_bl so no decision is remembered, weak as MRSTSL} 1180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 60 0 0 {name=MRSTDR l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 60 0 0 {name=l41 lab=SAE}
 C {lab_pin.sym} 1700 30 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1700 90 0 0 {name=l43 lab=drain_blb}
