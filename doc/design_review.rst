@@ -152,12 +152,14 @@ Runs named D are single-bench ``signoff sim`` runs listed in the README.
      - high
      - SAE is now a pulse from the falling edge to a third delay cell, and
        falls while precharge is back on. The same case gives 27.1 mV
-       (run D1). The reset still lifts the bitlines 106 mV for about 0.2 ns
-       under precharge at ff, 1.32 V, -40 C (run D12), which stands in the
-       pending list.
-     - Own row bitline_overshoot (overshoot bench, read after read and read
-       after write, every corner, both temperature ends, at most 100 mV);
-       own rows phase_sense_reset and phase_sense_settled on the controller.
+       (run D1). The reset still lifted the bitlines 106 mV for about 0.2 ns
+       under precharge at ff, 1.32 V, -40 C (run D12), until the reset PMOS
+       were made weak (0.15/0.26 um), which leaves 47 mV (run D14).
+     - Own rows bitline_overshoot (rising edge to the wordline's rise) and
+       sense_reset_kick (falling edge to the next rising edge), both on the
+       overshoot bench, read after read and read after write, every corner,
+       both temperature ends, at most 100 mV; own rows phase_sense_reset and
+       phase_sense_settled on the controller.
    * - R11
      - The 0.9 VDD state check was applied with a wordline open, and the
        pull-down was grown to 0.70/0.13 um to pass it.
@@ -196,7 +198,10 @@ Runs named D are single-bench ``signoff sim`` runs listed in the README.
      - The pattern run was measured with the extracted array (run D6, 23
        minutes at tt with every core busy). Its step limit went from 0.1 to
        0.3 ns, which took 14 % off a run and moved the bitline split by 1 ps
-       (run D8). No pattern, word or cycle was removed.
+       (run D8). On a deck cut to 205 ns, trtol, method=trap, vntol, abstol,
+       chgtol, itl4, bypass and rshunt either saved nothing or moved the
+       wordline timing by 60 ps or more, so the options stand (run D20).
+       No pattern, word or cycle was removed.
      - Pattern CPU time and CI wall time with the extracted array in the
        README.
 

@@ -84,19 +84,23 @@ of sign-off run A in the README where that run covers them.
     amplifier alone, the drain-node reset of the input pair took 20 to 23 fJ
     of each decision, and halving the input pair's area saved about 10 fJ
     but left the pair alone at about 10.8 mV of offset sigma, with the latch
-    adding about 9 mV. The 1.6 pJ aim for the read therefore needs another
-    sense circuit or a self-timed wordline, and is left open.
+    adding about 9 mV. In a copy with the input pair at 3/0.13 um in three
+    fingers, the read fell from 1.793 to 1.717 pJ at tt but the offset sigma
+    at fs rose from 11.8 to 14.4 mV, against the 15 mV limit (run D19), so
+    the pair stays at 4 um. The 1.6 pJ aim for the read therefore needs
+    another sense circuit or a self-timed wordline, and is left open.
 
 2.7 Reset kick under precharge
     With the pulsed SAE the bitlines are restored to VDD before the sense
-    amplifiers reset, but at ff, 1.32 V and -40 C the reset edge still lifts
-    every bitline 106 mV above VDD for about 0.2 ns, with every wordline
-    closed, before precharge pulls them back within 0.3 ns (run D12). One
-    more delay cell before SAE falls gave 111 mV, so the kick comes through
-    the input pair's 4 um gates whatever the precharge state, and the
-    0.6 um precharge devices cannot hold the bitlines against it. Isolating
-    the inputs or a smaller input pair would remove it. It is not fixed and
-    stands in the pending list.
+    amplifiers reset, but the 0.3/0.13 um reset PMOS pulled the StrongARM's
+    drains and tail up within about 0.1 ns, and the input pair's channel
+    charge left through its gates faster than the 0.6 um precharge devices
+    could hold the bitlines. They rose 106 mV above VDD at ff, 1.32 V and
+    -40 C (run D12), and one more delay cell before SAE fell gave 111 mV.
+    The four reset PMOS are now 0.15/0.26 um, the same gate area on SAE, so
+    the reset takes about 0.5 ns and the largest excursion is 47 mV there
+    (run D14) and at most 54 mV at any corner at 1.32 V (run D15). The
+    offset sigma rose by at most 0.4 mV, to 11.8 mV at fs (run D16).
 
 3 Controller
 ------------
@@ -117,6 +121,16 @@ of sign-off run A in the README where that run covers them.
     The idle check of the phase testbench flagged SAE, which correctly stays
     high after a read until the next rising edge. The SAE window of the check
     now starts after the idle cycle's edge.
+
+3.4 Wordline pulse that saved no energy
+    To cut the read energy, the wordline was closed four delay cells after
+    it opened instead of at the falling edge, in a copy of the project. At
+    tt the read rose from 1.810 to 2.024 pJ (run D18). The bitlines swing
+    rail to rail within 0.75 ns of the wordline's rise at tt, so the shorter
+    window saved 8 fJ in the array, while each sg13g2_dlygate4sd3_1 cell
+    took about 50 fJ a read. The three delay cells of the phase chain take
+    about a quarter of the controller's 0.56 pJ. A wordline that closes once
+    the split is enough needs a replica bitline, and was not built.
 
 4 Testbenches
 -------------

@@ -61,7 +61,7 @@ The table gives the specification's rows and the project's own rows as they stoo
 
 signoff reports every whole-macro row as "met on the schematic" because the controller, decoder, write drivers and sense amplifiers have no layout. The planted faults were caught in run B: the dropped substrate-tie contacts of `tests/faults/layout_dropped_tie.patch` fail LVS, and the narrowed sense input pair of `tests/faults/sense_narrow_input.patch` fails sense_offset (20.0 to 22.4 mV sigma at the five corners in a patched copy). The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.053 uA at tt in run B.
 
-In the bitline testbench at ss, 1.08 V and -40 C (run D10), the StrongARM decides 0.31 ns after SAE rises and precharge turns back on 0.76 ns after it. The largest excursion of any bitline above VDD in a read is 106 mV at ff, 1.32 V and -40 C (run D12), for about 0.2 ns when SAE falls under precharge with every wordline closed, and the bitlines are back at VDD within 0.3 ns (design failure 2.7). The bitline_overshoot row, which covers the time from the rising edge to the wordline's rise, does not see it, so it stands in the pending list.
+In the bitline testbench at ss, 1.08 V and -40 C (run D10), the StrongARM decides 0.31 ns after SAE rises and precharge turns back on 0.76 ns after it. In the overshoot testbench at ff, 1.32 V and -40 C (run D14, waveforms written and read for every bitline, SAE, PRE_B and both wordlines), the bitlines rise at most 35.7 mV above VDD between the rising edge and the wordline's rise, and 46.7 mV when the sense amplifiers reset under precharge, down from 105.5 mV before their reset PMOS were made weak (run D13, design failure 2.7). The largest excursion anywhere in that run is 67.5 mV, at the wordline's rise in the first write after idle, a window that neither own row judges. The discharged bitline of a read dips to -145 mV for about 0.3 ns when SAE rises and precharge turns back on, well short of the forward bias at which the access devices' junctions would conduct. The undriven bitline of a write sits about 0.27 V below VDD while the wordline is open.
 
 Every item still open is listed in `signoff/pending`, which CI prints.
 
@@ -69,16 +69,16 @@ Every item still open is listed in `signoff/pending`, which CI prints.
 
 Each whole-macro testbench feeds the controller, the decoder with its wordline drivers, the array with its precharge row, the write drivers and the sense amplifiers (with their Q loads) from supply sources of their own, and the energy testbench prints the read energy drawn from each. The table gives the split at tt on the extracted array.
 
-| Branch | Run D4 (pJ) | Run D7 (pJ) | Run B (pJ) |
-|---|---|---|---|
-| Controller (PRE_B, WL_EN and SAE drivers) | 0.570 | 0.563 | 0.563 |
-| Decoder and wordlines | 0.068 | 0.068 | 0.068 |
-| Array and precharge | 0.440 | 0.431 | 0.431 |
-| Write drivers | 0.000 | 0.000 | 0.000 |
-| Sense amplifiers and Q loads | 0.844 | 0.748 | 0.748 |
-| Read, total | 1.921 | 1.810 | 1.810 |
+| Branch | Run D4 (pJ) | Run D7 (pJ) | Run B (pJ) | Run D17 (pJ) |
+|---|---|---|---|---|
+| Controller (PRE_B, WL_EN and SAE drivers) | 0.570 | 0.563 | 0.563 | 0.554 |
+| Decoder and wordlines | 0.068 | 0.068 | 0.068 | 0.068 |
+| Array and precharge | 0.440 | 0.431 | 0.431 | 0.427 |
+| Write drivers | 0.000 | 0.000 | 0.000 | 0.000 |
+| Sense amplifiers and Q loads | 0.844 | 0.748 | 0.748 | 0.744 |
+| Read, total | 1.921 | 1.810 | 1.810 | 1.793 |
 
-Run D4 has the sense amplifier of the first landing and run D7 the resized one, both with the pulsed SAE. The sense path and the controller, which drives PRE_B and SAE, take two thirds of a read. The bitlines swing nearly rail to rail on every read because the wordline stays open until the falling edge, which costs the array branch about 0.43 pJ. The aim of about 1.6 pJ was not reached (design failure 2.6 in doc/failures.rst).
+Run D4 has the sense amplifier of the first landing and run D7 the resized one, both with the pulsed SAE. Run D17 has the weak reset PMOS of design failure 2.7. The sense path and the controller, which drives PRE_B and SAE, take two thirds of a read. The bitlines swing rail to rail within 0.75 ns of the wordline's rise at tt and the wordline stays open until the falling edge, which costs the array branch about 0.43 pJ. The aim of about 1.6 pJ was not reached. Three changes were tried for it: the resized sense amplifier (kept, design failure 2.6), a wordline pulse of four delay cells (2.024 pJ, run D18, design failure 3.4) and an input pair at 3 um (1.717 pJ with 14.4 mV of offset sigma at fs, run D19, design failure 2.6).
 
 ## 4 Margins at 300 samples
 
@@ -145,6 +145,17 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | D12 | overshoot deck of run B at ff, -40 C, rerun by ngspice with its waveforms written; once more with a fourth delay cell before SAE falls | commit c2c9895 |
 | M3 | `signoff sim signoff/flebit.toml sense --corner fs --samples 300 -j 4` | commit f142244 |
 | M4 | `signoff sim signoff/flebit.toml sense --corner tt,ss,ff,sf --samples 300 -j 8` | commit 21c0ab2 |
+| D13 | `signoff sim signoff/flebit.toml overshoot --corner ff --at temp=-40 --at vdd=1.32` | control-loop decks of commit f987732, reset PMOS 0.3/0.13 um |
+| D14 | the same, rerun by ngspice with every bitline, SAE, PRE_B and both wordlines written | reset PMOS 0.15/0.26 um (commit 3b7e9f3) |
+| D15 | overshoot deck of D14 moved to tt, ss, sf and fs and to 85 C at 1.32 V by exchanging the kit header, rerun by ngspice | as D14 |
+| D16 | `signoff sim signoff/flebit.toml sense --corner C --samples 30 -j 3` at each of the five corners | as D14, 5 ps search steps |
+| D17 | `signoff sim signoff/flebit.toml energy --corner tt` | as D14 |
+| D18 | `signoff sim signoff/flebit.toml energy --corner tt` in a copy of the project | wordline closed four delay cells after it opens |
+| D19 | `signoff sim signoff/flebit.toml energy --corner tt` and `sense --corner fs --samples 30` in a copy of the project | input pair at 3/0.13 um in three fingers |
+| D20 | pattern deck of run D11 cut to 205 ns, rerun by ngspice with other solver options; the best candidate (trtol=14) also at full length | as D11 |
+| D21 | `signoff sim signoff/flebit.toml sense --corner fs,ss --samples 30 -j 2` with 5, 7.5, 10 and 20 ps search steps | commit 945e99c |
+| M5 | `signoff sim signoff/flebit.toml sense --corner fs --samples 300 -j 5` | commit 3ea9c47 |
+| M6 | `signoff sim signoff/flebit.toml sense --corner tt,ss,ff,sf --samples 300 -j 7` | commit 3ea9c47 |
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
