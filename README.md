@@ -88,10 +88,10 @@ Run D4 has the sense amplifier of the first landing and run D7 the resized one, 
 |---|---|---|---|---|---|---|
 | read_snm | ff, 1.08 V, 85 C | 144.5 mV | 13.2 mV | 104.9 mV | at least 60 mV | M1 |
 | write_margin | sf, 1.08 V, -40 C | 295.3 mV | 26.2 mV | 216.8 mV | at least 120 mV | M2 |
-| sense_offset | fs | -0.62 mV | 10.74 mV | -32.8 mV | sigma at most 15 mV | M3 |
-| sense_offset_q1 | fs | 0.82 mV | 10.82 mV | -31.6 mV | sigma at most 15 mV | M3 |
+| sense_offset | fs | -0.63 mV | 11.08 mV | -33.9 mV | sigma at most 15 mV | M5 |
+| sense_offset_q1 | fs | 0.74 mV | 11.11 mV | -32.6 mV | sigma at most 15 mV | M5 |
 
-The two offset rows judge sigma alone. The 300-sample runs of every other corner (run M4) gave smaller sigmas: 10.11 and 10.23 mV at tt, 8.90 and 8.93 mV at ss, 10.39 and 10.60 mV at ff, 9.06 and 9.11 mV at sf, for sense_offset and sense_offset_q1. M3 and M4 together are the sense part of `make margins300`, run as two commands.
+The two offset rows judge sigma alone. The 300-sample runs of every other corner (run M6) gave smaller sigmas: 10.39 and 10.50 mV at tt, 9.22 and 9.26 mV at ss, 10.65 and 10.86 mV at ff, 9.29 and 9.33 mV at sf, for sense_offset and sense_offset_q1. M5 and M6 together are the sense part of `make margins300`, run as two commands, on the sense amplifier with the weak reset PMOS of design failure 2.7. With the reset PMOS before that change, the same runs (M3 and M4) gave 10.74 and 10.82 mV at fs, and 0.1 to 0.4 mV less at the other corners.
 
 ## 5 Layout
 
