@@ -91,7 +91,7 @@ Run D4 has the sense amplifier of the first landing and run D7 the resized one, 
 | sense_offset | fs | -0.63 mV | 11.08 mV | -33.9 mV | sigma at most 15 mV | M5 |
 | sense_offset_q1 | fs | 0.74 mV | 11.11 mV | -32.6 mV | sigma at most 15 mV | M5 |
 
-The two offset rows judge sigma alone. The 300-sample runs of every other corner (run M6) gave smaller sigmas: 10.39 and 10.50 mV at tt, 9.22 and 9.26 mV at ss, 10.65 and 10.86 mV at ff, 9.29 and 9.33 mV at sf, for sense_offset and sense_offset_q1. M5 and M6 together are the sense part of `make margins300`, run as two commands, on the sense amplifier with the weak reset PMOS of design failure 2.7. With the reset PMOS before that change, the same runs (M3 and M4) gave 10.74 and 10.82 mV at fs, and 0.1 to 0.4 mV less at the other corners.
+The two offset rows judge sigma alone. The 300-sample runs of every other corner (run M6) gave smaller sigmas: 10.39 and 10.50 mV at tt, 9.22 and 9.26 mV at ss, 10.65 and 10.86 mV at ff, 9.29 and 9.33 mV at sf, for sense_offset and sense_offset_q1. M5 and M6 together are the sense part of `make margins300`, run as two commands, on the sense amplifier with the weak reset PMOS of design failure 2.7. With the reset PMOS before that change, the same runs (M3 and M4) gave 10.74 and 10.82 mV at fs, and 0.2 to 0.3 mV less at the other corners.
 
 ## 5 Layout
 
