@@ -114,25 +114,27 @@ clean:
 	rm -rf build
 
 # Corner crossings, kept out of CI; results are recorded in doc/crossings.rst.
-# Every run goes on after a row that fails or is not judged, so that each
-# crossing is recorded.
+# Every run goes on after one that fails, so that each crossing is recorded,
+# and the target fails at the end if any did.
 CROSSINGS := signoff sim scripts/crossings.toml
 CROSS_OUT := build/signoff/crossings
 
 .PHONY: crossings
 
 crossings: all
-	-$(CROSSINGS) leakage -D config=flebit_array --corner ss --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_leakage_ss_cold -j 3
-	-$(CROSSINGS) leakage -D config=flebit_array --corner ff --at temp=85 --at vdd=1.08 --out $(CROSS_OUT)_leakage_ff_hot -j 3
-	-$(CROSSINGS) leakage -D config=flebit_array --corner ss_bcs --at temp=85 --at vdd=1.32 --out $(CROSS_OUT)_leakage_ss_bcs -j 3
-	-$(CROSSINGS) leakage -D config=flebit_array --corner ff_wcs --at temp=85 --at vdd=1.32 --out $(CROSS_OUT)_leakage_ff_wcs -j 3
-	-$(CROSSINGS) write_driver --corner ff --at temp=85 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_write_driver_ff_hot -j 3
-	-$(CROSSINGS) snm write write_driver --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_cell_ss_bcs -j 3
-	-$(CROSSINGS) snm write write_driver --corner ff_wcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_cell_ff_wcs -j 3
-	-$(CROSSINGS) ctrl_phases overshoot bitline --corner ff --at temp=85 --at vdd=1.08 --out $(CROSS_OUT)_macro_ff_hot -j 3
-	-$(CROSSINGS) ctrl_phases overshoot bitline --corner ss_bcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_macro_ss_bcs -j 3
-	-$(CROSSINGS) ctrl_phases overshoot --corner ff_wcs --at temp=-40 --at vdd=1.32 --out $(CROSS_OUT)_macro_ff_wcs -j 3
-	-$(CROSSINGS) bitline --corner ff_wcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_bitline_ff_wcs -j 3
-	-$(CROSSINGS) sense --corner ff --at temp=85 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ff_hot -j 3
-	-$(CROSSINGS) sense --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ss_bcs -j 3
-	-$(CROSSINGS) sense --corner ff_wcs --at temp=-40 --at vdd=1.32 --samples 30 --out $(CROSS_OUT)_sense_ff_wcs -j 3
+	@rm -f $(CROSS_OUT).failed
+	$(CROSSINGS) leakage -D config=flebit_array --corner ss --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_leakage_ss_cold -j 3 || echo leakage_ss_cold >> $(CROSS_OUT).failed
+	$(CROSSINGS) leakage -D config=flebit_array --corner ff --at temp=85 --at vdd=1.08 --out $(CROSS_OUT)_leakage_ff_hot -j 3 || echo leakage_ff_hot >> $(CROSS_OUT).failed
+	$(CROSSINGS) leakage -D config=flebit_array --corner ss_bcs --at temp=85 --at vdd=1.32 --out $(CROSS_OUT)_leakage_ss_bcs -j 3 || echo leakage_ss_bcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) leakage -D config=flebit_array --corner ff_wcs --at temp=85 --at vdd=1.32 --out $(CROSS_OUT)_leakage_ff_wcs -j 3 || echo leakage_ff_wcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) write_driver --corner ff --at temp=85 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_write_driver_ff_hot -j 3 || echo write_driver_ff_hot >> $(CROSS_OUT).failed
+	$(CROSSINGS) snm write write_driver --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_cell_ss_bcs -j 3 || echo cell_ss_bcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) snm write write_driver --corner ff_wcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_cell_ff_wcs -j 3 || echo cell_ff_wcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) ctrl_phases overshoot bitline --corner ff --at temp=85 --at vdd=1.08 --out $(CROSS_OUT)_macro_ff_hot -j 3 || echo macro_ff_hot >> $(CROSS_OUT).failed
+	$(CROSSINGS) ctrl_phases overshoot bitline --corner ss_bcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_macro_ss_bcs -j 3 || echo macro_ss_bcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) ctrl_phases overshoot --corner ff_wcs --at temp=-40 --at vdd=1.32 --out $(CROSS_OUT)_macro_ff_wcs -j 3 || echo macro_ff_wcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) bitline --corner ff_wcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_bitline_ff_wcs -j 3 || echo bitline_ff_wcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) sense --corner ff --at temp=85 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ff_hot -j 3 || echo sense_ff_hot >> $(CROSS_OUT).failed
+	$(CROSSINGS) sense --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ss_bcs -j 3 || echo sense_ss_bcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) sense --corner ff_wcs --at temp=-40 --at vdd=1.32 --samples 30 --out $(CROSS_OUT)_sense_ff_wcs -j 3 || echo sense_ff_wcs >> $(CROSS_OUT).failed
+	@if [ -s $(CROSS_OUT).failed ]; then echo "crossings that failed or missed a row:"; cat $(CROSS_OUT).failed; exit 1; fi

@@ -57,13 +57,11 @@ The whole-macro benches (overshoot, bitline) simulate the array extracted by
 sense and controller benches are schematics, and the mismatch benches use
 signoff's fixed seeds with 30 samples.
 
-The sense amplifier was being resized while these runs were made. All three
-sense runs simulate the netlist ``build/xschem/flebit_sense_amp.spice`` with
-md5 43950141b4d9e5cf93f9a3c35d09712e, which is also the netlist of the
-committed schematic, and ``benches/sense.sp`` with md5
-31ceabd4d779e86748874b3849edcc5a. That deck also prints the offset found after
-a Q = 1 history (offset_q1_mv), whose row sense_offset_q1 was added after
-these runs.
+The sense, overshoot, bitline and controller crossings were run again on
+commit b90d3be, after the sense amplifier's reset PMOS were made weak (design
+failure 2.7), and the table gives those runs. The bitcell, write-driver and
+leakage crossings simulate no sense amplifier and were not repeated. The
+scaled-wiring run of section 3 was made with the former reset PMOS.
 
 2 Results
 ---------
@@ -156,7 +154,7 @@ A flip count is the largest of 30 samples.
      - sense
      - ff, 1.08 V, 85 C, bcs
      - offset_mv, sigma
-     - 11.7 mV
+     - 11.9 mV
      - at most 15 mV
      - met
      - crossings_sense_ff_hot
@@ -164,15 +162,15 @@ A flip count is the largest of 30 samples.
      - sense
      - ff, 1.08 V, 85 C, bcs
      - offset_q1_mv, sigma
-     - 11.8 mV
+     - 12.0 mV
      - at most 15 mV (sense_offset_q1)
-     - below the limit, run before the row existed
+     - met
      - crossings_sense_ff_hot
    * - Sense amplifier
      - sense
      - ss, 1.08 V, -40 C, bcs
      - offset_mv, sigma
-     - 8.9 mV
+     - 9.3 mV
      - at most 15 mV
      - met
      - crossings_sense_ss_bcs
@@ -180,15 +178,15 @@ A flip count is the largest of 30 samples.
      - sense
      - ss, 1.08 V, -40 C, bcs
      - offset_q1_mv, sigma
-     - 8.9 mV
+     - 9.3 mV
      - at most 15 mV (sense_offset_q1)
-     - below the limit, run before the row existed
+     - met
      - crossings_sense_ss_bcs
    * - Sense amplifier
      - sense
      - ff, 1.32 V, -40 C, wcs
      - offset_mv, sigma
-     - 10.9 mV
+     - 11.2 mV
      - at most 15 mV
      - met
      - crossings_sense_ff_wcs
@@ -196,9 +194,9 @@ A flip count is the largest of 30 samples.
      - sense
      - ff, 1.32 V, -40 C, wcs
      - offset_q1_mv, sigma
-     - 11.2 mV
+     - 11.4 mV
      - at most 15 mV (sense_offset_q1)
-     - below the limit, run before the row existed
+     - met
      - crossings_sense_ff_wcs
    * - Controller
      - ctrl_phases
@@ -351,7 +349,7 @@ A flip count is the largest of 30 samples.
      - overshoot
      - ff, 1.08 V, 85 C, bcs
      - overshoot_mv
-     - 27.9 mV
+     - 28.6 mV
      - at most 100 mV
      - met
      - crossings_macro_ff_hot
@@ -359,7 +357,7 @@ A flip count is the largest of 30 samples.
      - overshoot
      - ss, 1.08 V, -40 C, bcs
      - overshoot_mv
-     - 27.1 mV
+     - 28.2 mV
      - at most 100 mV
      - met
      - crossings_macro_ss_bcs
@@ -367,7 +365,31 @@ A flip count is the largest of 30 samples.
      - overshoot
      - ff, 1.32 V, -40 C, wcs
      - overshoot_mv
-     - 34.9 mV
+     - 35.7 mV
+     - at most 100 mV
+     - met
+     - crossings_macro_ff_wcs
+   * - Array and read path
+     - overshoot
+     - ff, 1.08 V, 85 C, bcs
+     - reset_kick_mv
+     - 33.0 mV
+     - at most 100 mV
+     - met
+     - crossings_macro_ff_hot
+   * - Array and read path
+     - overshoot
+     - ss, 1.08 V, -40 C, bcs
+     - reset_kick_mv
+     - 36.8 mV
+     - at most 100 mV
+     - met
+     - crossings_macro_ss_bcs
+   * - Array and read path
+     - overshoot
+     - ff, 1.32 V, -40 C, wcs
+     - reset_kick_mv
+     - 46.7 mV
      - at most 100 mV
      - met
      - crossings_macro_ff_wcs
@@ -375,7 +397,7 @@ A flip count is the largest of 30 samples.
      - bitline
      - ff, 1.08 V, 85 C, bcs
      - split_ns
-     - 1.317 ns
+     - 1.315 ns
      - at most 3 ns
      - met
      - crossings_macro_ff_hot
@@ -386,12 +408,12 @@ A flip count is the largest of 30 samples.
      - 0.020 mV
      - at most 10 mV
      - met
-     - crossings_bitline_ff_hot
+     - crossings_macro_ff_hot
    * - Array and read path
      - bitline
      - ss, 1.08 V, -40 C, bcs
      - split_ns
-     - 1.788 ns
+     - 1.786 ns
      - at most 3 ns
      - met
      - crossings_macro_ss_bcs
@@ -407,7 +429,7 @@ A flip count is the largest of 30 samples.
      - bitline
      - ff, 1.08 V, -40 C, wcs
      - split_ns
-     - 1.180 ns
+     - 1.179 ns
      - at most 3 ns
      - met
      - crossings_bitline_ff_wcs
@@ -415,7 +437,7 @@ A flip count is the largest of 30 samples.
      - bitline
      - ff, 1.08 V, -40 C, wcs
      - restore_mv
-     - 7.3e-5 mV
+     - 7.2e-5 mV
      - at most 10 mV
      - met
      - crossings_bitline_ff_wcs
@@ -496,8 +518,8 @@ it. The run was made with:
    signoff sim build/extracted_scaled/r17.toml bitline --corner ss \
        --at temp=-40 --at vdd=1.08 --out build/signoff/crossings_bitline_ss_r17 -j 1
 
-The bitline split grew from 1.788 ns (crossings_macro_ss_bcs, same transistors
-and nominal extracted wiring) to 1.799 ns, and the restore figure did not
+The bitline split grew from 1.788 ns (the first crossings_macro_ss_bcs run,
+same transistors and nominal extracted wiring) to 1.799 ns, and the restore figure did not
 change. Neither file under ``build/`` is kept in the repository.
 
 4 Figures first left unjudged
@@ -509,7 +531,8 @@ seems not to be printed in its row's unit: restore_mv at ff, 1.08 V and 85 C
 bench in ``signoff/flebit.toml`` and the leakage benches now list these
 figures in ``as_printed``, and both crossings were run again
 (crossings_bitline_ff_hot and crossings_leakage_ss_cold), which gave the same
-values and judged both as met.
+values and judged both as met. The later crossings_macro_ff_hot run judged
+restore_mv as met too.
 
 5 Not run
 ---------

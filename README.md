@@ -28,26 +28,27 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
 
 ## 2 Results
 
-The table gives the specification's rows and the project's own rows as they stood after run B, the single run of `.ci/run` on a clean clone of commit c2c9895 with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and SIGNOFF OPEN on `signoff/flebit.toml`, 2501 s of wall time on 8 cores). "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout, with the other blocks as schematics, and are marked "extracted array". The cell, sense, write-driver and controller rows simulate schematics alone.
+The table gives the specification's rows and the project's own rows as they stood after run C, the single run of `.ci/run` on a clean clone of commit b90d3be with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and SIGNOFF OPEN on `signoff/flebit.toml`, 2092 s of wall time on 8 cores). Run B was the same on commit c2c9895, before the weak reset PMOS, the control-loop decks and the 7.5 ps sense search steps. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout, with the other blocks as schematics, and are marked "extracted array". The cell, sense, write-driver and controller rows simulate schematics alone.
 
-| Row | Limit | Worst | Where | Status (run B) |
+| Row | Limit | Worst | Where | Status (run C) |
 |---|---|---|---|---|
 | function_typical, pattern errors | 0 bits | 0 | tt | met, extracted array |
 | function_corners, pattern errors | 0 bits | 0 | all five corners | met, extracted array |
 | bitline_split, 100 mV split on row 15 | at most 3 ns | 1.93 ns | ss, 1.08 V, 85 C | met, extracted array |
-| sense_offset, sigma of 30 samples | at most 15 mV | 11.4 mV | fs | met, schematic |
+| sense_offset, sigma of 30 samples | at most 15 mV | 11.8 mV | fs | met, schematic |
 | read_snm, mean - 3 sigma of 30 samples | at least 60 mV | 109.5 mV | ff, 1.08 V, 85 C | met, schematic |
 | write_margin, mean - 3 sigma of 30 samples | at least 120 mV | 212.6 mV | sf, 1.08 V, -40 C | met, schematic |
 | standby_leakage, array and precharge row | at most 1 uA | 0.414 uA | ff, 1.32 V, 85 C | met, extracted array |
-| read_energy, whole macro per read | at most 2 pJ | 1.810 pJ | tt | met, extracted array |
+| read_energy, whole macro per read | at most 2 pJ | 1.793 pJ | tt | met, extracted array |
 | model_agreement | at most 15 % | not measured | | pending, no model yet |
 | logic_bench, logic_reset | 0 | not measured | | pending, not built yet |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 | not measured | | pending, not built yet |
 | function_low_voltage (stretch) | 0 bits | 0 | tt, 0.9 V | met, extracted array |
 | bitline_split_typical (stretch) | at most 2 ns | 1.22 ns | tt | met, extracted array |
 | bitline_restore (own), precharge residue at a read edge | at most 10 mV | 0.0004 mV | ss, 1.08 V, 85 C | met, extracted array |
-| bitline_overshoot (own), bitlines above VDD before the wordline opens | at most 100 mV | 35.5 mV | ff, -40 C | met, extracted array |
-| sense_offset_q1 (own), sigma after a Q = 1 decision | at most 15 mV | 11.5 mV | fs | met, schematic |
+| bitline_overshoot (own), bitlines above VDD before the wordline opens | at most 100 mV | 35.7 mV | ff, -40 C | met, extracted array |
+| sense_reset_kick (own), bitlines above VDD from the falling edge to the next rising edge | at most 100 mV | 46.7 mV | ff, -40 C | met, extracted array |
+| sense_offset_q1 (own), sigma after a Q = 1 decision | at most 15 mV | 11.9 mV | fs | met, schematic |
 | write_driver_flips (own), missed writes of a mismatched cell | 0 | 0 | sf and ss, 1.08 V, both ends, 30 samples | met, schematic |
 | phase_precharge_off (own) | at least 0.2 ns | 0.49 ns | ff, -40 C | met, controller only |
 | phase_address (own) | at least 0.2 ns | 0.23 ns | ff, -40 C | met, controller only |
@@ -59,7 +60,7 @@ The table gives the specification's rows and the project's own rows as they stoo
 | latchup_tie_distance (own, array configuration), LU.b | at most 20 um | 12.5 um | drawn array | met |
 | wide_metal_spacing (own, array configuration) | 0 places | 0 | drawn array | met |
 
-signoff reports every whole-macro row as "met on the schematic" because the controller, decoder, write drivers and sense amplifiers have no layout. The planted faults were caught in run B: the dropped substrate-tie contacts of `tests/faults/layout_dropped_tie.patch` fail LVS, and the narrowed sense input pair of `tests/faults/sense_narrow_input.patch` fails sense_offset (20.0 to 22.4 mV sigma at the five corners in a patched copy). The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.053 uA at tt in run B.
+signoff reports every whole-macro row as "met on the schematic" because the controller, decoder, write drivers and sense amplifiers have no layout. The planted faults were caught in run C: the dropped substrate-tie contacts of `tests/faults/layout_dropped_tie.patch` fail LVS, and the narrowed sense input pair of `tests/faults/sense_narrow_input.patch` fails sense_offset (20.4 to 23.0 mV sigma at the five corners in a patched copy). The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.054 uA at tt in run C.
 
 In the bitline testbench at ss, 1.08 V and -40 C (run D10), the StrongARM decides 0.31 ns after SAE rises and precharge turns back on 0.76 ns after it. In the overshoot testbench at ff, 1.32 V and -40 C (run D14, waveforms written and read for every bitline, SAE, PRE_B and both wordlines), the bitlines rise at most 35.7 mV above VDD between the rising edge and the wordline's rise, and 46.7 mV when the sense amplifiers reset under precharge, down from 105.5 mV before their reset PMOS were made weak (run D13, design failure 2.7). The largest excursion anywhere in that run is 67.5 mV, at the wordline's rise in the first write after idle, a window that neither own row judges. The discharged bitline of a read dips to -145 mV for about 0.3 ns when SAE rises and precharge turns back on, well short of the forward bias at which the access devices' junctions would conduct. The undriven bitline of a write sits about 0.27 V below VDD while the wordline is open.
 
@@ -78,7 +79,7 @@ Each whole-macro testbench feeds the controller, the decoder with its wordline d
 | Sense amplifiers and Q loads | 0.844 | 0.748 | 0.748 | 0.744 |
 | Read, total | 1.921 | 1.810 | 1.810 | 1.793 |
 
-Run D4 has the sense amplifier of the first landing and run D7 the resized one, both with the pulsed SAE. Run D17 has the weak reset PMOS of design failure 2.7. The sense path and the controller, which drives PRE_B and SAE, take two thirds of a read. The bitlines swing rail to rail within 0.75 ns of the wordline's rise at tt and the wordline stays open until the falling edge, which costs the array branch about 0.43 pJ. The aim of about 1.6 pJ was not reached. Three changes were tried for it: the resized sense amplifier (kept, design failure 2.6), a wordline pulse of four delay cells (2.024 pJ, run D18, design failure 3.4) and an input pair at 3 um (1.717 pJ with 14.4 mV of offset sigma at fs, run D19, design failure 2.6).
+Run D4 has the sense amplifier of the first landing and run D7 the resized one, both with the pulsed SAE. Run D17 has the weak reset PMOS of design failure 2.7, and run C gave the same figures. The sense path and the controller, which drives PRE_B and SAE, take two thirds of a read. The bitlines swing rail to rail within 0.75 ns of the wordline's rise at tt and the wordline stays open until the falling edge, which costs the array branch about 0.43 pJ. The aim of about 1.6 pJ was not reached. Three changes were tried for it: the resized sense amplifier (kept, design failure 2.6), a wordline pulse of four delay cells (2.024 pJ, run D18, design failure 3.4) and an input pair at 3 um (1.717 pJ with 14.4 mV of offset sigma at fs, run D19, design failure 2.6).
 
 ## 4 Margins at 300 samples
 
@@ -106,7 +107,7 @@ The array is drawn by `scripts/draw_array.py` (KLayout's Python module) and writ
 
 ![One bitcell](doc/flebit_bitcell.png)
 
-`signoff/flebit_array.toml` judges the drawn array alone: the kit's DRC deck, an LVS match against the schematic of the half cell, precharge cell, bitcell and array, the standby leakage row on the extracted netlist, and two rules measured by the project's own script (`scripts/layout_rules.py`): the largest distance from any N+ area outside a well to a substrate tie (LU.b) and the wide-metal spacings, which the kit's deck checks only in part. `signoff/flebit.toml` simulates the extracted array in every whole-macro testbench. In run B the array had zero DRC errors, matched in LVS, carried 707.7 fF of extracted wiring, and met its rows with 0.414 uA of standby leakage, 12.5 um to the farthest substrate tie and no wide-metal spacing violation (SIGNOFF PASS).
+`signoff/flebit_array.toml` judges the drawn array alone: the kit's DRC deck, an LVS match against the schematic of the half cell, precharge cell, bitcell and array, the standby leakage row on the extracted netlist, and two rules measured by the project's own script (`scripts/layout_rules.py`): the largest distance from any N+ area outside a well to a substrate tie (LU.b) and the wide-metal spacings, which the kit's deck checks only in part. `signoff/flebit.toml` simulates the extracted array in every whole-macro testbench. In run C, as in run B, the array had zero DRC errors, matched in LVS, carried 707.7 fF of extracted wiring (the sum of the extracted capacitors in the run's netlist), and met its rows with 0.414 uA of standby leakage, 12.5 um to the farthest substrate tie and no wide-metal spacing violation (SIGNOFF PASS).
 
 ## 6 Set-up
 
@@ -121,9 +122,9 @@ make test
 
 ## 7 Run time
 
-In run B the five pattern runs at tt, ss, ff, sf and fs started together and took 17 to 19 minutes of wall time each (02:28 to 02:45 to 02:47), and the run at 0.9 V, which started when a core came free, took 16 minutes. Each ran on one core while eight simulations ran together, so its wall time is close to its CPU time. With the extracted array and the former 0.1 ns step limit, the run at tt had taken 23 minutes (run D6). The step limit is now 0.3 ns, which took 14 % off a bitline run and changed its split by 1 ps against 0.1 ns, both 24 ps from a run with a 10 ps step at reltol 1e-4 (run D8). The run limit is 30 minutes, 1.5 times the slowest run at 20 minutes.
+In run C the five pattern runs at tt, ss, ff, sf and fs started together and took 16 to 18 minutes of wall time each (07:32 to 07:49 to 07:51), and the run at 0.9 V, which started when a core came free, took 13 minutes. Each ran on one core while eight simulations ran together, so its wall time is close to its CPU time. With the extracted array and the former 0.1 ns step limit, the run at tt had taken 23 minutes (run D6). The step limit is now 0.3 ns, which took 14 % off a bitline run and changed its split by 1 ps against 0.1 ns, both 24 ps from a run with a 10 ps step at reltol 1e-4 (run D8). The run limit is 30 minutes, 1.5 times the slowest run at 20 minutes.
 
-Run B took 2501 s (42 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 2093 s and the planted sense fault 378 s. This is more than 30 minutes: the sixth pattern run starts only after the first five finish, and the fault reruns the sense bench, which now runs two offset searches a sample, at five corners. The run order is signoff's, so this stands in the pending list.
+Run C took 2092 s (35 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 1797 s and the planted sense fault 265 s. Run B had taken 2501 s, with 2093 s for the rows and 378 s for the fault. The saving comes from the sense testbench, whose offset searches now limit their steps to 7.5 ps instead of 5 ps, a quarter less CPU time a sample, with no offset moved by more than 0.08 mV over 30 samples at fs and ss (run D21). On a pattern deck cut to 205 ns, 88 % of the CPU time is device evaluation at about 4.5 Newton iterations a time point, and no solver option saved time without moving the wordline timing by 60 ps or more (run D20), so the pattern options stand. This is still more than 30 minutes, because the sixth pattern run starts only after one of the first five finishes, in signoff's run order, and it stands in the pending list.
 
 ## 8 Runs
 
