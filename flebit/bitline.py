@@ -38,55 +38,30 @@ def reads(accesses):
 
 def control(accesses):
     read_list = reads(accesses)
-    edges = [stimulus.edge_ns(cycle) for cycle, _data in read_list]
-    lines = [
-        "let split = 0",
-        "let restore = 0",
-        "let half = v(vdd)[0] / 2",
-        "compose read_cycles values " + " ".join(str(cycle) for cycle, _data in read_list),
-        "compose read_edges values " + " ".join(f"{edge:g}" for edge in edges),
-        "compose read_data values " + " ".join(str(data) for _cycle, data in read_list),
+    column = [
+        "let difference = v(bl{$cc}) - v(blb{$cc})",
+        "let bit = floor(data / 2^column) % 2",
+        "let signed = (2 * bit - 1) * difference",
+        f"meas tran split{{$kk}}c{{$cc}} when signed={SPLIT_V:g} rise=1 td={{$edge_ns}}n",
+        *stimulus.keep_largest("split", "split{$kk}c{$cc} - clock"),
         "",
-        "let read = 0",
-        "while read < length(read_cycles)",
-        "  let cycle = read_cycles[read]",
-        "  let edge = read_edges[read]",
-        "  let data = read_data[read]",
-        "  let clock_from = edge - 1",
-        '  set kk = "$&cycle"',
-        '  set edge_ns = "$&edge"',
-        '  set clock_ns = "$&clock_from"',
-        "  meas tran clock_edge{$kk} when v(clk)=$&half rise=1 td={$clock_ns}n",
-        "  let clock = clock_edge{$kk}",
-        "",
-        "  let column = 0",
-        f"  while column < {BITS}",
-        '    set cc = "$&column"',
-        "    let difference = v(bl{$cc}) - v(blb{$cc})",
-        "    let bit = floor(data / 2^column) % 2",
-        "    let signed = (2 * bit - 1) * difference",
-        f"    meas tran split{{$kk}}c{{$cc}} when signed={SPLIT_V:g} rise=1 td={{$edge_ns}}n",
-        "    let delay = split{$kk}c{$cc} - clock",
-        "    if delay > split",
-        "      let split = delay",
-        "    end",
-        "",
-        "    * Precharge residue at the read edge",
-        "    let droop = v(vdd) - (v(bl{$cc}) + v(blb{$cc}) - abs(difference)) / 2",
-        "    meas tran residue{$kk}c{$cc} find droop at={$edge_ns}n",
-        "    let residue = residue{$kk}c{$cc}",
-        "    if residue > restore",
-        "      let restore = residue",
-        "    end",
-        "    let column = column + 1",
-        "  end",
-        "  let read = read + 1",
-        "end",
-        "",
-        "let split_ns = split * 1e9",
-        "let restore_mv = restore * 1e3",
-        "print split_ns restore_mv",
+        "* Precharge residue at the read edge",
+        "let droop = v(vdd) - (v(bl{$cc}) + v(blb{$cc}) - abs(difference)) / 2",
+        "meas tran residue{$kk}c{$cc} find droop at={$edge_ns}n",
+        *stimulus.keep_largest("restore", "residue{$kk}c{$cc}"),
     ]
+    read = [
+        "let clock_from = edge - 1",
+        'set clock_ns = "$&clock_from"',
+        "meas tran clock_edge{$kk} when v(clk)=$&half rise=1 td={$clock_ns}n",
+        "let clock = clock_edge{$kk}",
+        "",
+        *stimulus.column_loop(column),
+    ]
+    lines = ["let split = 0", "let restore = 0", "let half = v(vdd)[0] / 2", ""]
+    lines += stimulus.read_loop([cycle for cycle, _data in read_list], read,
+                                {"data": [data for _cycle, data in read_list]})
+    lines += ["", "let split_ns = split * 1e9", "let restore_mv = restore * 1e3", "print split_ns restore_mv"]
     return "\n".join(lines)
 
 

@@ -32,55 +32,28 @@ def sequence():
 
 
 def control(accesses):
-    read_list = stimulus.expected_reads(accesses)
-    edges = [stimulus.edge_ns(cycle) for cycle, _address, _data in read_list]
-    lines = [
-        "let overshoot = -1",
-        "let kick = -1",
-        "let half = v(vdd)[0] / 2",
-        "compose read_cycles values " + " ".join(str(cycle) for cycle, _address, _data in read_list),
-        "compose read_edges values " + " ".join(f"{edge:g}" for edge in edges),
+    side = [
+        "meas tran peak{$kk}{$side}{$cc} max v({$side}{$cc}) from={$edge_ns}n to=$&opened",
+        *stimulus.keep_largest("overshoot", "peak{$kk}{$side}{$cc} - v(vdd)[0]"),
         "",
-        "let read = 0",
-        "while read < length(read_cycles)",
-        "  let cycle = read_cycles[read]",
-        "  let edge = read_edges[read]",
-        f"  let fall = edge + {stimulus.PERIOD_NS / 2:g}",
-        f"  let following = edge + {stimulus.PERIOD_NS:g}",
-        '  set kk = "$&cycle"',
-        '  set edge_ns = "$&edge"',
-        '  set fall_ns = "$&fall"',
-        '  set following_ns = "$&following"',
-        f"  meas tran wordline{{$kk}} when v(wl{ROW})=$&half rise=1 td={{$edge_ns}}n",
-        "  let opened = wordline{$kk}",
-        "",
-        "  let column = 0",
-        f"  while column < {BITS}",
-        '    set cc = "$&column"',
-        "    foreach side bl blb",
-        "      meas tran peak{$kk}{$side}{$cc} max v({$side}{$cc}) from={$edge_ns}n to=$&opened",
-        "      let peak = peak{$kk}{$side}{$cc}",
-        "      if peak - v(vdd)[0] > overshoot",
-        "        let overshoot = peak - v(vdd)[0]",
-        "      end",
-        "",
-        "      * Sense amplifier reset under precharge",
-        "      meas tran kick{$kk}{$side}{$cc} max v({$side}{$cc}) from={$fall_ns}n to={$following_ns}n",
-        "      let peak = kick{$kk}{$side}{$cc}",
-        "      if peak - v(vdd)[0] > kick",
-        "        let kick = peak - v(vdd)[0]",
-        "      end",
-        "    end",
-        "    let column = column + 1",
-        "  end",
-        "  let read = read + 1",
-        "end",
-        "",
-        "let overshoot_mv = overshoot * 1e3",
-        "let reset_kick_mv = kick * 1e3",
-        "print overshoot_mv",
-        "print reset_kick_mv",
+        "* Sense amplifier reset under precharge",
+        "meas tran kick{$kk}{$side}{$cc} max v({$side}{$cc}) from={$fall_ns}n to={$following_ns}n",
+        *stimulus.keep_largest("kick", "kick{$kk}{$side}{$cc} - v(vdd)[0]"),
     ]
+    read = [
+        f"let fall = edge + {stimulus.PERIOD_NS / 2:g}",
+        f"let following = edge + {stimulus.PERIOD_NS:g}",
+        'set fall_ns = "$&fall"',
+        'set following_ns = "$&following"',
+        f"meas tran wordline{{$kk}} when v(wl{ROW})=$&half rise=1 td={{$edge_ns}}n",
+        "let opened = wordline{$kk}",
+        "",
+        *stimulus.column_loop(["foreach side bl blb", *stimulus.indented(side), "end"]),
+    ]
+    lines = ["let overshoot = -1", "let kick = -1", "let half = v(vdd)[0] / 2", ""]
+    lines += stimulus.read_loop([cycle for cycle, _address, _data in stimulus.expected_reads(accesses)], read)
+    lines += ["", "let overshoot_mv = overshoot * 1e3", "let reset_kick_mv = kick * 1e3",
+              "print overshoot_mv", "print reset_kick_mv"]
     return "\n".join(lines)
 
 

@@ -185,13 +185,44 @@ def initial_states(prefix, bit):
     return "\n".join(cards)
 
 
+def indented(lines, depth=1):
+    return ["  " * depth + line if line else line for line in lines]
+
+
+def column_loop(body):
+    """Control lines that run body for every column, with $cc holding its number."""
+    return (["let column = 0", f"while column < {BITS}", '  set cc = "$&column"'] + indented(body)
+            + ["  let column = column + 1", "end"])
+
+
 def cell_loop(body):
     """Control lines that run body for every cell, with $rr and $cc holding its row and column."""
-    lines = ["let row = 0", f"while row < {WORDS}", '  set rr = "$&row"', "  let column = 0",
-             f"  while column < {BITS}", '    set cc = "$&column"']
-    lines += ["    " + line for line in body]
-    lines += ["    let column = column + 1", "  end", "  let row = row + 1", "end"]
-    return lines
+    return (["let row = 0", f"while row < {WORDS}", '  set rr = "$&row"'] + indented(column_loop(body))
+            + ["  let row = row + 1", "end"])
+
+
+def read_loop(cycles, body, values=None):
+    """Control lines that run body for every read cycle given.
+
+    Inside, cycle and edge (ns) hold the cycle and its rising edge, $kk and $edge_ns the same as
+    text, and each name of values holds that read's entry of its list.
+    """
+    values = dict(values or {})
+    values["edges"] = [edge_ns(cycle) for cycle in cycles]
+    lines = ["compose read_cycles values " + " ".join(str(cycle) for cycle in cycles)]
+    lines += [f"compose read_{name} values " + " ".join(f"{value:g}" for value in entries)
+              for name, entries in values.items()]
+    head = ["let cycle = read_cycles[read]", "let edge = read_edges[read]"]
+    head += [f"let {name} = read_{name}[read]" for name in values if name != "edges"]
+    head += ['set kk = "$&cycle"', 'set edge_ns = "$&edge"']
+    return (lines + ["let read = 0", "while read < length(read_cycles)"] + indented(head + body)
+            + ["  let read = read + 1", "end"])
+
+
+def keep_largest(largest, value):
+    """Control lines that raise the vector largest to value where value is larger."""
+    # ngspice leaves {$name} unexpanded in an if condition, so the value goes through a vector.
+    return [f"let candidate = {value}", f"if candidate > {largest}", f"  let {largest} = candidate", "end"]
 
 
 def cell_form(prefix):
