@@ -28,7 +28,7 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
 
 ## 2 Results
 
-The table gives the specification's rows and the project's own rows as they stood after run C, the single run of `.ci/run` on a clean clone of commit b90d3be with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and SIGNOFF OPEN on `signoff/flebit.toml`, 2092 s of wall time on 8 cores). Run B was the same on commit c2c9895, before the weak reset PMOS, the control-loop decks and the 7.5 ps sense search steps. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout, with the other blocks as schematics, and are marked "extracted array". The cell, sense, write-driver and controller rows simulate schematics alone.
+The table gives the specification's rows and the project's own rows as they stood after run C, a run of `.ci/run` on a clean clone of commit b90d3be with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and SIGNOFF OPEN on `signoff/flebit.toml`, 2092 s of wall time on 8 cores). Run B was the same on commit c2c9895, before the weak reset PMOS, the control-loop decks and the 7.5 ps sense search steps. Commit 513ae8f later moved the read and column loops of the bitline and overshoot decks into shared helpers, and both decks printed the same figures as in run C at tt and at ff. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout, with the other blocks as schematics, and are marked "extracted array". The cell, sense, write-driver and controller rows simulate schematics alone.
 
 | Row | Limit | Worst | Where | Status (run C) |
 |---|---|---|---|---|
