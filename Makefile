@@ -11,7 +11,7 @@ CELLS     := flebit_halfcell flebit_precharge flebit_write_driver \
              flebit_sense_amp flebit_predecoder flebit_row_driver
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 DECKS     := benches/pattern.sp benches/bitline.sp benches/energy.sp benches/leakage.sp \
-             benches/overshoot.sp
+             benches/overshoot.sp benches/clock_shape.sp benches/clock_sweep.sp
 
 export PDK_ROOT
 export TMPDIR := /tmp
@@ -86,6 +86,9 @@ decks: $(DECKS)
 benches/%.sp: flebit/%.py flebit/stimulus.py flebit/top.py
 	$(PYTHON) -m flebit.$* deck $@
 
+benches/clock_sweep.sp: flebit/clock_shape.py flebit/stimulus.py flebit/top.py
+	$(PYTHON) -m flebit.clock_shape sweep $@
+
 # ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
@@ -138,3 +141,10 @@ crossings: all
 	$(CROSSINGS) sense --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ss_bcs -j 3 || echo sense_ss_bcs >> $(CROSS_OUT).failed
 	$(CROSSINGS) sense --corner ff_wcs --at temp=-40 --at vdd=1.32 --samples 30 --out $(CROSS_OUT)_sense_ff_wcs -j 3 || echo sense_ff_wcs >> $(CROSS_OUT).failed
 	@if [ -s $(CROSS_OUT).failed ]; then echo "crossings that failed or missed a row:"; cat $(CROSS_OUT).failed; exit 1; fi
+
+# Shortest clock high and low, swept at the slow and fast corners outside CI;
+# the result is recorded in the datasheet.
+.PHONY: clock_sweep
+
+clock_sweep: all
+	signoff sim scripts/clock_sweep.toml clock_sweep --corner ss,ff --at temp=-40,85 --out build/signoff/clock_sweep -j $(JOBS)

@@ -150,3 +150,12 @@ of sign-off run A in the README where that run covers them.
     Setting mm_ok=0 on some kit devices to attribute offset changed the random
     draws of every other device. Offset is attributed with fixed gate-offset
     sources instead.
+
+4.4 Sense ordering judged at Q
+    The first cut of the sense ordering row measured the last Q bit at 50 %
+    against the fall of PRE_B. At ss, 1.08 V and -40 C, Q followed 1 ps after
+    precharge turned back on (runs E3 and E4), although every read was
+    correct. Q comes from the set-reset latch behind the StrongARM stage, and
+    that latch holds once the StrongARM outputs have split, whatever the
+    bitlines do next. The row now measures the StrongARM outputs split by
+    VDD/2 against the fall of PRE_B, 0.38 ns ahead at that corner (run E5).

@@ -6,7 +6,10 @@
 Row 15 is preloaded, the opposite data is written to row 14, and row 15 is read
 in the next cycle. That write pulls low the bitline that the read must keep high,
 so precharge left unfinished slows the split instead of helping it. Both data
-polarities are read on every column, and the slowest split is reported.
+polarities are read on every column, and the slowest split is reported. Every Q
+toggles in the last read, which gives the clock-to-Q time from the falling edge,
+and the time by which the sense latches have decided (their outputs split by
+half of VDD) and Q is valid before precharge turns back on.
 """
 
 import sys
@@ -61,13 +64,36 @@ def control(accesses):
     lines = ["let split = 0", "let restore = 0", "let half = v(vdd)[0] / 2", ""]
     lines += stimulus.read_loop([cycle for cycle, _data in read_list], read,
                                 {"data": [data for _cycle, data in read_list]})
-    lines += ["", "let split_ns = split * 1e9", "let restore_mv = restore * 1e3", "print split_ns restore_mv"]
+    last_fall = stimulus.edge_ns(read_list[-1][0]) + stimulus.PERIOD_NS / 2
+    output = [
+        f"meas tran q_at{{$cc}} when v(q{{$cc}})=$&half cross=1 td={last_fall:g}n",
+        *stimulus.keep_largest("q_last", "q_at{$cc}"),
+        "let latch_split = abs(v(xsense{$cc}.set_n) - v(xsense{$cc}.clear_n))",
+        f"meas tran decided{{$cc}} when latch_split=$&half rise=1 td={last_fall:g}n",
+        *stimulus.keep_largest("decided_last", "decided{$cc}"),
+    ]
+    lines += [
+        "",
+        "* Clock to Q, last read",
+        "let q_last = 0",
+        "let decided_last = 0",
+        f"meas tran clock_fall when v(clk)=$&half fall=1 td={last_fall - 1:g}n",
+        f"meas tran precharge_on when v(pre_b)=$&half fall=1 td={last_fall - 1:g}n",
+        *stimulus.column_loop(output),
+        "let clock_to_q_ns = (q_last - clock_fall) * 1e9",
+        "let q_margin_ns = (precharge_on - q_last) * 1e9",
+        "let sense_margin_ns = (precharge_on - decided_last) * 1e9",
+    ]
+    lines += ["", "let split_ns = split * 1e9", "let restore_mv = restore * 1e3",
+              "print split_ns restore_mv clock_to_q_ns q_margin_ns sense_margin_ns"]
     return "\n".join(lines)
 
 
 def deck_text():
     accesses = sequence()
-    saves = ["v(clk)", "v(vdd)"] + [f"v({line}{column})" for column in range(BITS) for line in ("bl", "blb")]
+    saves = ["v(clk)", "v(vdd)", "v(pre_b)"] + [f"v({line}{column})" for column in range(BITS) for line in ("bl", "blb")]
+    saves += [f"v(q{column})" for column in range(BITS)]
+    saves += [f"v(xsense{column}.{node})" for column in range(BITS) for node in ("set_n", "clear_n")]
     initial = stimulus.initial_states("xarray", stimulus.checkerboard)
     return stimulus.deck("flebit bitline split testbench",
                          "bitline.sp  split on the farthest row, both polarities",

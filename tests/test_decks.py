@@ -8,10 +8,11 @@ import subprocess
 
 import pytest
 
-from flebit import bitline, energy, leakage, overshoot, pattern, stimulus
+from flebit import bitline, clock_shape, energy, leakage, overshoot, pattern, stimulus
 from flebit.stimulus import BITS, WORDS
 
-DECKS = {"bitline": bitline, "overshoot": overshoot, "energy": energy, "leakage": leakage, "pattern": pattern}
+DECKS = {"bitline": bitline, "overshoot": overshoot, "energy": energy, "leakage": leakage, "pattern": pattern,
+         "clock_shape": clock_shape}
 CELL_DECKS = ("energy", "leakage", "pattern")
 NGSPICE = shutil.which("ngspice")
 

@@ -1,0 +1,220 @@
+# ==============================================================================
+# clock_shape.py  whole-macro reads and writes at a short clock high or low
+# ==============================================================================
+"""Write the clock shape decks.
+
+    python3 -m flebit.clock_shape deck benches/clock_shape.sp
+    python3 -m flebit.clock_shape sweep benches/clock_sweep.sp
+
+The bitline testbench's sequence runs with the clock high for clock_high and
+low for clock_low nanoseconds. The first deck runs it once at the datasheet's
+shortest high and low together. The second shortens the high phase at a 5 ns
+low phase, then the low phase at a 5 ns high phase, in alterparam steps, and
+prints the shortest of each at which every read was right. Row 15 is
+written, its neighbour is written with the opposite data, and both are read
+back with the data flipped in between, so every column reads both values on
+the farthest row. Each Q is sampled 0.2 ns before the next rising edge.
+"""
+
+import sys
+
+from flebit import stimulus
+from flebit.stimulus import BITS, Access
+
+ROW = 15
+NEIGHBOUR = 14
+DATA = 0xAAAA
+
+# Input changes ahead of each rising edge, inside the shortest period run
+SETUP_NS = 2.0
+SAMPLE_AHEAD_NS = 0.2
+LEVEL_FRACTION = 0.2
+
+# The run is long enough for two 6 ns phases in every cycle.
+LONGEST_PERIOD_NS = 12.0
+
+PERIOD = "(clock_high+clock_low)"
+
+# Datasheet minimums, run together in CI
+CLOCK_HIGH_NS = 4.0
+CLOCK_LOW_NS = 4.0
+
+# Sweep steps, each phase shortened from the 5 ns of a 100 MHz clock
+SWEEP_NS = (4.0, 3.5, 3.0, 2.5, 2.0, 1.75, 1.5, 1.25, 1.0)
+OTHER_PHASE_NS = 5.0
+
+
+def sequence():
+    inverse = DATA ^ 0xFFFF
+    return [
+        Access("write", ROW, DATA),
+        Access("write", NEIGHBOUR, inverse),
+        Access("read", ROW),
+        Access("write", ROW, inverse),
+        Access("write", NEIGHBOUR, DATA),
+        Access("read", ROW),
+        Access("read", NEIGHBOUR),
+        Access("idle"),
+    ]
+
+
+def rise(cycle, offset_ns=0.0):
+    """Rising edge of a cycle as a parameter expression, in seconds."""
+    edges = cycle + stimulus.RESET_CYCLES
+    shift = f"{offset_ns:+g}" if offset_ns else ""
+    return f"{{({stimulus.FIRST_EDGE_NS:g}+{edges}*{PERIOD}{shift})*1e-9}}"
+
+
+def fall(cycle):
+    edges = cycle + stimulus.RESET_CYCLES
+    return f"{{({stimulus.FIRST_EDGE_NS:g}+{edges}*{PERIOD}+clock_high)*1e-9}}"
+
+
+def step_pwl(points):
+    """A PWL text from (time expression, level) steps, each edge EDGE_NS long."""
+    level = points[0][1]
+    text = ["0 {vdd}" if level else "0 0"]
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        old_value, new_value = ("{vdd}" if level else "0"), ("{vdd}" if new else "0")
+        later = time.replace(")*1e-9}", f"+{stimulus.EDGE_NS:g})*1e-9}}")
+        text.append(f"{time} {old_value} {later} {new_value}")
+        level = new
+    return "pwl(" + " ".join(text) + ")"
+
+
+def waves(accesses):
+    clock = [("0", 0)]
+    for cycle in range(-stimulus.RESET_CYCLES, len(accesses)):
+        clock += [(rise(cycle), 1), (fall(cycle), 0)]
+    reset = [("0", 0), (rise(0, -SETUP_NS), 1)]
+
+    pins = {"CE": [("0", 0)], "WE": [("0", 0)]}
+    pins.update({f"A{bit}": [("0", 0)] for bit in range(4)})
+    pins.update({f"D{bit}": [("0", 0)] for bit in range(BITS)})
+    for cycle, access in enumerate(accesses):
+        change = rise(cycle, -SETUP_NS)
+        pins["CE"].append((change, int(access.kind != "idle")))
+        pins["WE"].append((change, int(access.kind == "write")))
+        for bit in range(4):
+            pins[f"A{bit}"].append((change, access.address >> bit & 1))
+        if access.kind == "write":
+            for bit in range(BITS):
+                pins[f"D{bit}"].append((change, access.data >> bit & 1))
+
+    result = {"CLK": step_pwl(clock), "RST_N": step_pwl(reset)}
+    result.update({pin: step_pwl(points) for pin, points in pins.items()})
+    return result
+
+
+def checks(accesses):
+    """Control lines that count the wrong Q bits of every read into errors."""
+    reads = stimulus.expected_reads(accesses)
+    column = [
+        "let bit = floor(data / 2^column) % 2",
+        "meas tran level find v(q{$cc}) at=$&sample_at",
+        # A comparison in let is written gt and lt, since > and < would redirect its output.
+        "let right = bit * (level gt (1 - fraction) * vdd_level) + (1 - bit) * (level lt fraction * vdd_level)",
+        "let errors = errors + 1 - right",
+    ]
+    read = [
+        # The reset cycle's edge is the first rise, so cycle c is followed by rise c + 3.
+        "let next_rise = cycle + 3",
+        'set next_ns = "$&next_rise"',
+        "meas tran next_edge when v(clk)=$&half rise=$next_ns",
+        "let sample_at = next_edge - sample_ahead",
+        *stimulus.column_loop(column),
+    ]
+    lines = [
+        "let errors = 0",
+        "let vdd_level = v(vdd)[0]",
+        "let half = vdd_level / 2",
+        f"let fraction = {LEVEL_FRACTION:g}",
+        f"let sample_ahead = {SAMPLE_AHEAD_NS:g}e-9",
+    ]
+    # The edges that read_loop passes are those of a 10 ns clock, so only the cycles are used.
+    return lines + stimulus.read_loop([cycle for cycle, _address, _data in reads], read,
+                                      {"data": [data for _cycle, _address, data in reads]})
+
+
+def control(accesses):
+    lines = ["run"] + checks(accesses)
+    lines += [
+        "",
+        "* Clock shape as run",
+        "meas tran first_rise when v(clk)=$&half rise=2",
+        "meas tran first_fall when v(clk)=$&half fall=2",
+        "meas tran second_rise when v(clk)=$&half rise=3",
+        "let high_ns = (first_fall - first_rise) * 1e9",
+        "let low_ns = (second_rise - first_fall) * 1e9",
+        "print errors high_ns low_ns",
+    ]
+    return "\n".join(lines)
+
+
+def sweep_control(accesses):
+    steps = " ".join(f"{value:g}" for value in SWEEP_NS)
+    lines = [f"compose steps values {steps}"]
+    for phase, other in (("high", "low"), ("low", "high")):
+        lines += [
+            "",
+            f"* Shortest clock {phase}",
+            f"let min_{phase}_ns = -1",
+            "let step = 0",
+            "let passing = 1",
+            "while step < length(steps) and passing",
+            "  let value = steps[step]",
+            '  set value_ns = "$&value"',
+            f"  alterparam clock_{phase} = $value_ns",
+            f"  alterparam clock_{other} = {OTHER_PHASE_NS:g}",
+            "  reset",
+            "  run",
+            *stimulus.indented(checks(accesses)),
+            f'  echo "clock_{phase} $value_ns ns: $&errors errors"',
+            "  if errors = 0",
+            f"    let min_{phase}_ns = value",
+            "  else",
+            "    let passing = 0",
+            "  end",
+            "  destroy all",
+            "  let step = step + 1",
+            "end",
+        ]
+    lines += ["", "print min_high_ns min_low_ns"]
+    return "\n".join(lines)
+
+
+def shape_deck(title, banner, control_text, high_ns, low_ns):
+    accesses = sequence()
+    saves = ["v(clk)", "v(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
+    stop = stimulus.FIRST_EDGE_NS + (len(accesses) + stimulus.RESET_CYCLES) * LONGEST_PERIOD_NS
+    initial = stimulus.initial_states("xarray", stimulus.checkerboard)
+    parameters = f".param clock_high={high_ns:g} clock_low={low_ns:g}"
+    return stimulus.deck(title, banner, accesses, control_text, saves, initial=initial, stop_at_ns=stop,
+                         waves=waves(accesses), parameters=parameters, run=False)
+
+
+def deck_text():
+    return shape_deck("flebit clock shape testbench",
+                      "clock_shape.sp  reads and writes at the shortest clock high and low",
+                      control(sequence()), CLOCK_HIGH_NS, CLOCK_LOW_NS)
+
+
+def sweep_text():
+    return shape_deck("flebit clock shape sweep",
+                      "clock_sweep.sp  shortest clock high and low of error-free access",
+                      sweep_control(sequence()), OTHER_PHASE_NS, OTHER_PHASE_NS)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 2 and argv[0] == "sweep":
+        with open(argv[1], "w") as stream:
+            stream.write(sweep_text())
+        return 0
+    return stimulus.command(argv, __doc__, deck_text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
