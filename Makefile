@@ -102,6 +102,23 @@ signoff: all
 
 test: all pytest signoff
 
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+# model-typical runs the model bench at tt and keeps its parameter files for
+# the logic testbench, which runs in Icarus in seconds.
+
+.PHONY: model-typical logic
+
+MODEL_RUN := build/signoff/model_typical
+
+model-typical: all
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) -m flebit.model keep $(MODEL_RUN)/spec/model/tt rtl/model/typical
+
+logic:
+	$(PYTHON) -m flebit.model logic
+
 # Long mismatch runs, kept out of CI; results are recorded in the datasheet.
 JOBS ?= 8
 

@@ -150,3 +150,16 @@ of sign-off run A in the README where that run covers them.
     Setting mm_ok=0 on some kit devices to attribute offset changed the random
     draws of every other device. Offset is attributed with fixed gate-offset
     sources instead.
+
+4.4 Reads checked against the next word
+    The first logic testbench around the model reported every read after the
+    first with the previous word's data. Its check ran in a ``fork ...
+    join_none`` inside an automatic task, and Icarus handed the forked process
+    the arguments of the next call. The expected word is now held in module
+    variables until a checker samples Q. The model had read every word right.
+
+4.5 Unwritten cells counted as open
+    Icarus's ``$countones`` counts X bits, so the model's columns drew read
+    current from cells that had never been written (X) and pulled both
+    bitlines of a write low. Open cells are now counted bit by bit with
+    ``=== 1'b1``.

@@ -175,3 +175,45 @@ The table lists where each part lives.
 | signoff/ | sign-off configurations of the macro and of the drawn array, locked limits and the pending list |
 | doc/ | design review table, design failures, corner crossings, layout pictures |
 | tests/ | pytest tests; tests/cases holds inputs written for them and tests/faults the planted faults |
+
+## 10 Real-number model
+
+The real-number model in `rtl/model/` stands for the macro in SystemVerilog, with one file for each block. The controller is the real RTL (`rtl/flebit_ctrl.sv`) on the kit's Verilog cells, and its gate delays are annotated from an SDF file. Bitline voltages are `real`. Each column integrates dV/dt = -I/C on BL and BLB in 5 ps steps while precharge is off, where I is the read current of the open cells on the side of their 0 node plus the write driver's current on the side that it pulls low, both tabled over the bitline level, and C is the bitline capacitance tabled the same way. Precharge holds both lines at VDD. An open cell is written when the bitline on the side of its 1 node falls below the cell's trip point. At the rising edge of SAE the sense amplifier compares BL - BLB with its offset, and Q follows after the resolution delay tabled over the overdrive beyond the offset. Each wordline follows WL_EN by the rise and fall delays of the decoder with its wordline load.
+
+No parameter is typed in. The model bench (`python3 -m flebit.model`, bench `model` in `signoff/flebit.toml`) simulates the blocks at the corner being judged through the kit header and the netlists that signoff supplies, with the array extracted from its layout, and writes `flebit_model_params.svh` and `flebit_ctrl.sdf` into its run folder. The table lists where each parameter comes from and its value in run P1.
+
+| Parameter | Testbench | Value at tt (run P1) |
+|---|---|---|
+| Bitline capacitance | column 0 of the extracted array with its sense amplifier and write driver, discharged by 10 uA | 16.9 to 17.2 fF |
+| Wordline rise and fall after WL_EN | controller and decoder with the measured wordline and bitline loads | 0.240 and 0.248 ns |
+| Cell read current | one bitcell, bitline swept down with the wordline open | 53.4 uA at 0.95 VDD, 20.0 uA at 0.1 VDD |
+| Write driver current | one write driver, bitline swept down | 456 uA at 0.95 VDD, 163 uA at 0.1 VDD |
+| Write trip point | bitcell holding 1 on the swept side, both sides | 447 mV |
+| Sense offset | sense amplifier on the bitline load, 15 more on the SAE buffer, bisection over BL - BLB with the higher input at VDD | -1.08 mV |
+| SAE to Q | the same, at overdrives of 20 mV to the full supply beyond the offset | 0.574 to 0.467 ns (Q rising) |
+| Controller gate delays | the controller with its real decoder, precharge row, write drivers and sense amplifiers | 15 instances, rise and fall |
+
+The same bench then reads row 15 from a checkerboard once in the model (`benches/flebit_model_read_tb.sv`, Icarus) and once on the whole macro with the extracted array, its storage nodes set by `.ic` under their extracted names (xarray.xr0c0_q). It prints clock to data from the falling CLK edge to the slowest Q at 50 %, for both, and their difference as `model.clock_to_data_error_pct`. The controller netlist of the transistor read and of the controller testbench is named once, as `CONTROLLER_NETLIST` in `flebit/model.py`.
+
+`make model-typical` runs the bench at tt and keeps its two parameter files in `rtl/model/typical/`, which name the run that made them. The logic testbench (`benches/flebit_model_tb.sv`, bench `logic`, `make logic`) drives the model with those files. It writes and reads back the checkerboard, its inverse and the address-in-data pattern on all 16 words, then runs March C- with all-0 and all-1 words, checks each of the 128 reads just before the next rising edge and prints `logic.failures`.
+
+The table gives the figures of the model runs.
+
+| Figure | Model | Transistors | Row | Run |
+|---|---|---|---|---|
+| Clock to data, falling CLK to Q at 50 %, tt | 0.737 ns | 0.733 ns, extracted array | model_agreement, 0.55 % (at most 15 %), met | P1 |
+| Access time, rising CLK to Q at 50 %, tt | 5.737 ns | 5.733 ns, extracted array | printed only | P1 |
+| Bitline split of 100 mV on row 15, from rising CLK, tt | 1.185 ns | | printed only | P1 |
+| Sense offset without mismatch, tt | -1.08 mV | | model_sense_offset (own), within 10 mV, met | P1 |
+| Failed reads of the logic testbench, 128 checked | 0 | | logic_bench, met | P2 |
+
+The own row model_sense_offset holds the sense amplifier's offset without mismatch within 10 mV at every corner, because the sense offset rows judge the sigma about the mean and would pass an amplifier drawn unbalanced. The planted fault `tests/faults/sense_latch_length.patch` leaves one NMOS of the cross-coupled latch at the default length of 0.13 um. In the model bench of a copy with that slip at tt, the offset was -89.3 mV (run P4).
+
+| Run | Command | State |
+|---|---|---|
+| P1 | `signoff sim signoff/flebit.toml model --corner tt` | the commit that added the model, 4 min 41 s on one core |
+| P2 | `signoff sim signoff/flebit.toml logic` | as P1, with the parameter files of P1, 15 s |
+| P3 | `signoff run signoff/flebit.toml --only faults`, with the sense latch fault as the only [[fault]] entry | as P1 |
+| P4 | the offset and sense testbenches of the model bench at tt, run by `flebit.model.sense_parameters` on a copy of the cell netlists of a model run in which MLATNR is 0.13 um long | as P1 |
+
+Runs P1 to P4 were made on 2026-12-25.
