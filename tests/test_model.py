@@ -228,3 +228,56 @@ def test_committed_typical_parameters_name_their_run():
     found = model.ORIGIN_LINE.search(text)
     assert found and "corner tt" in found.group(1)
     assert found.group(1) in (model.ROOT / model.TYPICAL / model.SDF_FILE).read_text()
+
+
+# ------------------------------------------------------------------------------
+# Model in Icarus
+# ------------------------------------------------------------------------------
+# Flat tables give answers by hand: a bitline of 20 fF falls 100 mV in
+# 200 ps under 10 uA, and Q follows the falling edge after three gates of
+# 50 ps and a resolution of 0.5 ns.
+
+GATE_S = 0.05e-9
+RESOLUTION_S = 0.5e-9
+
+
+def flat_parameters(cell_current, offset=0.0):
+    return {
+        "bitline_c": [20e-15] * 5,
+        "cell_i": [cell_current] * 6,
+        "driver_i": [400e-6] * 6,
+        "write_trip_v": 0.4,
+        "driver_low_v": 0.0,
+        "wordline_rise": 0.2e-9,
+        "wordline_fall": 0.2e-9,
+        "sense_offset": offset,
+        "sense_overdrive": list(model.SPLITS_V) + [1.1],
+        "sense_rise": [RESOLUTION_S] * 7,
+        "sense_fall": [RESOLUTION_S] * 7,
+        "arcs": {instance: (GATE_S, GATE_S) for instance in params.ARCS},
+    }
+
+
+def read_once(folder, measured):
+    folder.mkdir()
+    model.write_parameters({"vdd": 1.2}, measured, folder, "a test")
+    return model.run_model(folder)
+
+
+def test_split_follows_current_into_capacitance(tmp_path):
+    full = read_once(tmp_path / "full", flat_parameters(10e-6))
+    half = read_once(tmp_path / "half", flat_parameters(5e-6))
+    assert half["split_ns"] - full["split_ns"] == pytest.approx(0.2, abs=0.01)
+    assert full["read_errors"] == half["read_errors"] == 0
+
+
+def test_clock_to_data_adds_gates_and_resolution(tmp_path):
+    figures = read_once(tmp_path / "run", flat_parameters(10e-6))
+    assert figures["clock_to_data_ns"] == pytest.approx((3 * GATE_S + RESOLUTION_S) * 1e9, abs=0.002)
+    assert figures["access_ns"] - figures["clock_to_data_ns"] == pytest.approx(5.0, abs=0.001)
+
+
+def test_offset_beyond_the_split_reads_ones(tmp_path):
+    # Eight of the sixteen columns of row 15 hold 0 and read 1 under this offset.
+    figures = read_once(tmp_path / "run", flat_parameters(10e-6, offset=-2.0))
+    assert figures["read_errors"] == 8

@@ -15,7 +15,8 @@ module flebit_model_decoder (
     initial wordline = '0;
 
     // The registered address settles well before WL_EN rises, so each
-    // wordline follows WL_EN by the delays of the decoder testbench.
+    // wordline follows WL_EN alone, by the delays measured on the decoder
+    // with its wordline load.
     for (genvar row = 0; row < 16; row++) begin : gen_row
         always @(address or enable) begin
             if (enable && address == row)
