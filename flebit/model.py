@@ -35,7 +35,9 @@ LOGIC_BENCH = "benches/flebit_model_tb.sv"
 TYPICAL = "rtl/model/typical"
 LOGIC_FOLDER = "build/logic"
 
-# Controller netlist of the whole-macro read and of the phase testbench
+# Controller netlist of the whole-macro read and of the controller testbench,
+# from the project root. Its internal nets must keep their names from
+# rtl/flebit_ctrl.sv, because the controller testbench probes them.
 CONTROLLER_NETLIST = "build/ctrl/flebit_ctrl.spice"
 
 PARAMETER_FILE = "flebit_model_params.svh"
@@ -98,7 +100,7 @@ def macro_netlists(where):
     """Kit cells, decoder and controller, in place of the whole-macro decks' own."""
     controller = ROOT / CONTROLLER_NETLIST
     if not controller.is_file():
-        raise BenchError(f"{controller}: no controller netlist; run make ctrl")
+        raise BenchError(f"{controller}: no controller netlist (CONTROLLER_NETLIST); run make ctrl")
     own = [(ROOT / "benches" / path).resolve() for path in stimulus.NETLISTS
            if Path(path).name not in SUPPLIED_NETLISTS and not Path(path).name.startswith("flebit_ctrl")]
     return [where["pdk"] / STDCELL_SPICE] + own + [controller]

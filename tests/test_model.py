@@ -223,6 +223,21 @@ def test_keep_refuses_files_of_two_runs(tmp_path):
         model.keep(run, tmp_path / "target")
 
 
+def test_controller_netlist_is_named_once(monkeypatch, tmp_path):
+    routed = tmp_path / "flebit_ctrl_routed.spice"
+    routed.write_text("* routed controller\n")
+    monkeypatch.setattr(model, "CONTROLLER_NETLIST", str(routed))
+    netlists = model.macro_netlists({"pdk": tmp_path})
+    assert netlists[-1] == routed
+    assert [path for path in netlists if Path(path).name.startswith("flebit_ctrl")] == [routed]
+
+
+def test_missing_controller_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "CONTROLLER_NETLIST", str(tmp_path / "flebit_ctrl_routed.spice"))
+    with pytest.raises(model.BenchError, match="no controller netlist"):
+        model.macro_netlists({"pdk": tmp_path})
+
+
 def test_committed_typical_parameters_name_their_run():
     text = (model.ROOT / model.TYPICAL / model.PARAMETER_FILE).read_text()
     found = model.ORIGIN_LINE.search(text)
