@@ -40,8 +40,9 @@ The table gives the specification's rows and the project's own rows as they stoo
 | write_margin, mean - 3 sigma of 30 samples | at least 120 mV | 212.6 mV | sf, 1.08 V, -40 C | met, schematic |
 | standby_leakage, array and precharge row | at most 1 uA | 0.414 uA | ff, 1.32 V, 85 C | met, extracted array |
 | read_energy, whole macro per read | at most 2 pJ | 1.793 pJ | tt | met, extracted array |
-| model_agreement | at most 15 % | not measured | | pending, no model yet |
-| logic_bench, logic_reset | 0 | not measured | | pending, not built yet |
+| model_agreement | at most 15 % | 0.55 % | tt | met in run P1 (section 10), extracted array |
+| logic_bench | 0 | 0 | tt | met in run P2 (section 10) |
+| logic_reset | 0 | not measured | | pending, not built yet |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 | not measured | | pending, not built yet |
 | function_low_voltage (stretch) | 0 bits | 0 | tt, 0.9 V | met, extracted array |
 | bitline_split_typical (stretch) | at most 2 ns | 1.22 ns | tt | met, extracted array |
@@ -207,13 +208,14 @@ The table gives the figures of the model runs.
 | Sense offset without mismatch, tt | -1.08 mV | | model_sense_offset (own), within 10 mV, met | P1 |
 | Failed reads of the logic testbench, 128 checked | 0 | | logic_bench, met | P2 |
 
-The own row model_sense_offset holds the sense amplifier's offset without mismatch within 10 mV at every corner, because the sense offset rows judge the sigma about the mean and would pass an amplifier drawn unbalanced. The planted fault `tests/faults/sense_latch_length.patch` leaves one NMOS of the cross-coupled latch at the default length of 0.13 um. In the model bench of a copy with that slip at tt, the offset was -89.3 mV (run P4).
+The model gives clock to data and access time only. It has no setup or hold times at the inputs, because Icarus does not support the timing checks of the kit's Verilog cells, and no minimum clock low, because precharge restores its bitlines at once. Nor does it give a minimum clock high, since the read testbench keeps the 10 ns period and no run shortens the high phase.
+
+The own row model_sense_offset holds the sense amplifier's offset without mismatch within 10 mV at every corner, because the sense offset rows judge the sigma about the mean and would pass an amplifier drawn unbalanced. The planted fault `tests/faults/sense_latch_length.patch` leaves one NMOS of the cross-coupled latch at the default length of 0.13 um. In the model bench of a copy with that slip at tt, the offset was -89.3 mV and the row failed (run P3).
 
 | Run | Command | State |
 |---|---|---|
-| P1 | `signoff sim signoff/flebit.toml model --corner tt` | the commit that added the model, 4 min 41 s on one core |
-| P2 | `signoff sim signoff/flebit.toml logic` | as P1, with the parameter files of P1, 15 s |
-| P3 | `signoff run signoff/flebit.toml --only faults`, with the sense latch fault as the only [[fault]] entry | as P1 |
-| P4 | the offset and sense testbenches of the model bench at tt, run by `flebit.model.sense_parameters` on a copy of the cell netlists of a model run in which MLATNR is 0.13 um long | as P1 |
+| P1 | `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/model_tt -j 1` | commit 53c73e2, 9 min 35 s of wall time on one core of a shared machine |
+| P2 | `signoff sim signoff/flebit.toml logic --out build/signoff/logic -j 1` | commit 933bc38, with the parameter files of P1 in `rtl/model/typical/`, 52 s |
+| P3 | `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/fault_latch_tt -j 1` | a copy of commit 53c73e2 with `tests/faults/sense_latch_length.patch` applied and `make netlists` rerun, 10 min 5 s |
 
-Runs P1 to P4 were made on 2026-12-25.
+Runs P1 to P3 were made on 2026-12-25. P1 gave the same figures and the same parameter files as an earlier run of the bench on commit 05f7f6e.
