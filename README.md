@@ -210,12 +210,13 @@ The table gives the figures of the model runs.
 
 The model gives clock to data and access time only. It has no setup or hold times at the inputs, because Icarus does not support the timing checks of the kit's Verilog cells, and no minimum clock low, because precharge restores its bitlines at once. Nor does it give a minimum clock high, since the read testbench keeps the 10 ns period and no run shortens the high phase.
 
-The own row model_sense_offset holds the sense amplifier's offset without mismatch within 10 mV at every corner, because the sense offset rows judge the sigma about the mean and would pass an amplifier drawn unbalanced. The planted fault `tests/faults/sense_latch_length.patch` leaves one NMOS of the cross-coupled latch at the default length of 0.13 um. In the model bench of a copy with that slip at tt, the offset was -89.3 mV and the row failed (run P3).
+The own row model_sense_offset holds the sense amplifier's offset without mismatch within 10 mV at every corner, because the sense offset rows judge the sigma about the mean and would pass an amplifier drawn unbalanced. The planted fault `tests/faults/sense_latch_length.patch` leaves one NMOS of the cross-coupled latch at the default length of 0.13 um. In the model bench of a copy with that slip, the offset was -89.3 mV at tt (run P3), -117.8 mV at ss and -85.1 mV at ff (run P4), and the row failed at all three.
 
 | Run | Command | State |
 |---|---|---|
 | P1 | `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/model_tt -j 1` | commit 53c73e2, 9 min 35 s of wall time on one core of a shared machine |
 | P2 | `signoff sim signoff/flebit.toml logic --out build/signoff/logic -j 1` | commit 933bc38, with the parameter files of P1 in `rtl/model/typical/`, 52 s |
 | P3 | `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/fault_latch_tt -j 1` | a copy of commit 53c73e2 with `tests/faults/sense_latch_length.patch` applied and `make netlists` rerun, 10 min 5 s |
+| P4 | `signoff sim signoff/flebit.toml model --corner ss,ff --out build/signoff/fault_latch_ss_ff -j 2` | the copy of P3, 17 min 12 s of wall time on two cores of a shared machine |
 
-Runs P1 to P3 were made on 2026-12-25. P1 gave the same figures and the same parameter files as an earlier run of the bench on commit 05f7f6e.
+Runs P1 to P4 were made on 2026-12-25. P1 gave the same figures and the same parameter files as an earlier run of the bench on commit 05f7f6e.
