@@ -159,3 +159,16 @@ of sign-off run A in the README where that run covers them.
     that latch holds once the StrongARM outputs have split, whatever the
     bitlines do next. The row now measures the StrongARM outputs split by
     VDD/2 against the fall of PRE_B, 0.38 ns ahead at that corner (run E5).
+
+4.5 Reads checked against the next word
+    The first logic testbench around the model reported every read after the
+    first with the previous word's data. Its check ran in a ``fork ...
+    join_none`` inside an automatic task, and Icarus handed the forked process
+    the arguments of the next call. The expected word is now held in module
+    variables until a checker samples Q. The model had read every word right.
+
+4.6 Unwritten cells counted as open
+    Icarus's ``$countones`` counts X bits, so the model's columns drew read
+    current from cells that had never been written (X) and pulled both
+    bitlines of a write low. Open cells are now counted bit by bit with
+    ``=== 1'b1``.
