@@ -16,9 +16,9 @@ DECKS     := benches/pattern.sp benches/bitline.sp benches/energy.sp benches/lea
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all netlists ctrl decks sim test pytest signoff margins300 clean
+.PHONY: all netlists ctrl flow decks sim test pytest signoff margins300 clean
 
-all: netlists ctrl decks layout
+all: netlists ctrl flow decks layout
 
 # ------------------------------------------------------------------------------
 # Leaf cells and array
@@ -76,6 +76,19 @@ build/ctrl/flebit_ctrl.json: rtl/flebit_ctrl.sv synth/flebit_ctrl.tcl
 
 build/ctrl/flebit_ctrl.spice: build/ctrl/flebit_ctrl.json scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $< $@
+
+# ------------------------------------------------------------------------------
+# Routed controller
+# ------------------------------------------------------------------------------
+
+FLOW_HOME  ?= /opt/orfs/flow
+FLOW_FILES := $(wildcard flow/flebit_ctrl/*)
+export FLOW_HOME
+
+flow: build/flow/flebit_ctrl_routed.spice
+
+build/flow/flebit_ctrl_routed.spice: rtl/flebit_ctrl.sv $(FLOW_FILES) flebit/flow.py build/ctrl/flebit_ctrl.spice
+	$(PYTHON) -m flebit.flow spice
 
 # ------------------------------------------------------------------------------
 # Whole-macro decks, generated and committed

@@ -132,6 +132,33 @@ of sign-off run A in the README where that run covers them.
     about a quarter of the controller's 0.56 pJ. A wordline that closes once
     the split is enough needs a replica bitline, and was not built.
 
+3.5 Data register outputs late after routing
+    Through the stock flow with the tree builder's H-tree on the gated data
+    clock (a root buffer and a leaf level behind u_data_clock_buf) and a
+    buffer on every output port, D_R reached its port 1.19 ns after CLK at
+    the slow Liberty corner, 0.19 ns past its 1.2 ns window less the clock
+    uncertainty. Every clock net is now buffered ahead of the tree builder,
+    which then builds nothing. The phase gates stay on CLK as synthesised,
+    the six registers clocked every cycle get one sg13g2_buf_4, and the data
+    clock gets two sg13g2_buf_4 leaves of eight registers each. Outputs are
+    driven by their registers directly. Worst setup slack is now 0.115 ns, at
+    D_R[12] at the slow corner.
+
+3.6 Registers left on the clock by name
+    The first clock split named its loads for get_pins, which cannot find a
+    register whose name holds escaped brackets (``A_R\[3\]$_DFF_PN0_``). The
+    four A_R registers stayed on CLK with only a warning, while the split
+    reported six loads moved. The loads are now taken as pin objects from
+    the net, and each new clock net is counted after the split.
+
+3.7 Zero setup slack from a borrowing latch
+    Worst setup slack read 0.000 ns at both corners. The paths from CE and
+    WE into the two clock-gate latches arrive 6 ns after the rising edge,
+    while the latches are transparent, and OpenSTA reports a path that
+    borrows as met with zero slack. The flow figure judges such a path by
+    what is left of its largest borrow (3.4 ns at the slow corner), and takes
+    every other path's slack as reported.
+
 4 Testbenches
 -------------
 
