@@ -137,12 +137,11 @@ of sign-off run A in the README where that run covers them.
     clock (a root buffer and a leaf level behind u_data_clock_buf) and a
     buffer on every output port, D_R reached its port 1.19 ns after CLK at
     the slow Liberty corner, 0.19 ns past its 1.2 ns window less the clock
-    uncertainty. Every clock net is now buffered ahead of the tree builder,
-    which then builds nothing. The phase gates stay on CLK as synthesised,
-    the six registers clocked every cycle get one sg13g2_buf_4, and the data
-    clock gets two sg13g2_buf_4 leaves of eight registers each. Outputs are
-    driven by their registers directly. Worst setup slack is now 0.115 ns, at
-    D_R[12] at the slow corner.
+    uncertainty. That flow run's folder was not kept. The data clock is now
+    split by hand ahead of the tree builder, which then builds nothing, into
+    two sg13g2_buf_4 leaves of eight registers each, and outputs are driven
+    by their registers directly. Worst setup slack is now 0.079 ns, at
+    D_R[12] at the slow corner (runs F1 and F2).
 
 3.6 Registers left on the clock by name
     The first clock split named its loads for get_pins, which cannot find a
@@ -158,6 +157,19 @@ of sign-off run A in the README where that run covers them.
     borrows as met with zero slack. The flow figure judges such a path by
     what is left of its largest borrow (3.4 ns at the slow corner), and takes
     every other path's slack as reported.
+
+3.8 Address late behind a register clock buffer
+    The first clock split also gave the six registers clocked every cycle an
+    sg13g2_buf_4 of their own, while the phase gates stayed on CLK. The
+    phase testbench, rerun on the routed netlist of that flow run, found A_R
+    valid 0.07 ns later than on the synthesised netlist at ff, -40 C, and the
+    address margin fell from 0.232 to 0.172 ns against its 0.2 ns limit. That
+    run's folder was not kept. These registers are now clocked from the CLK
+    port directly, as synthesised, and the margin is 0.241 ns there (run F5).
+    The flow's final report counts the port's 11 loads as one max-fanout
+    violation against the Liberty default of 8 for the driver that the
+    constraints assume. Its slew is 0.09 ns at the slow corner, and no slew
+    or capacitance limit is broken (run F1).
 
 4 Testbenches
 -------------

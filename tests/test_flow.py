@@ -255,3 +255,17 @@ def test_spice_unknown_cell_fails():
 
 def test_bad_arguments_exit_non_zero():
     assert flow.main(["netlist"]) == 2
+
+
+def test_spice_open_output_gets_own_node_and_open_input_fails():
+    routed, caps, kit = writer_inputs()
+    routed.pins["buffer1"]["X"] = ("output", "-")
+    routed.pins["r\\[0\\]$_DFF_PN0_"]["D"] = ("input", "-")
+    del caps["n1"]
+    with pytest.raises(FlowError, match="input D of sg13g2_dfrbpq_1 is not connected"):
+        flow.spice_text(routed, caps, ["CLK", "A0", "Q", "VDD", "VSS"], kit)
+
+    del routed.pins["r\\[0\\]$_DFF_PN0_"]["D"]
+    routed.pins["r\\[0\\]$_DFF_PN0_"]["D"] = ("input", "tie")
+    text = flow.spice_text(routed, caps, ["CLK", "A0", "Q", "VDD", "VSS"], kit)
+    assert "Xbuffer1 nc_buffer1_X A0 VDD VSS sg13g2_buf_1" in text.splitlines()

@@ -42,7 +42,7 @@ The table gives the specification's rows and the project's own rows as they stoo
 | read_energy, whole macro per read | at most 2 pJ | 1.793 pJ | tt | met, extracted array |
 | model_agreement | at most 15 % | not measured | | pending, no model yet |
 | logic_bench, logic_reset | 0 | not measured | | pending, not built yet |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 | not measured | | pending, not built yet |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 0.079 ns, 0.058 ns, 0 | slow and fast Liberty | met in runs F1 and F2, not yet in a CI run |
 | function_low_voltage (stretch) | 0 bits | 0 | tt, 0.9 V | met, extracted array |
 | bitline_split_typical (stretch) | at most 2 ns | 1.22 ns | tt | met, extracted array |
 | bitline_restore (own), precharge residue at a read edge | at most 10 mV | 0.0004 mV | ss, 1.08 V, 85 C | met, extracted array |
@@ -56,6 +56,7 @@ The table gives the specification's rows and the project's own rows as they stoo
 | phase_sense_reset (own), precharge on before SAE falls | at least 0.1 ns | 0.22 ns | ff, -40 C | met, controller only |
 | phase_sense_settled (own), SAE low before the next rising edge | at least 0.2 ns | 3.04 ns | ss, 85 C | met, controller only |
 | phase_sae_on_write, phase_write_on_read, phase_reset, phase_idle, phase_registers (own) | 0 | 0 | all corners, both ends | met, controller only |
+| flow_phase_chain (own), phase gates and delay cells changed by the flow | 0 | 0 | | met in runs F1 and F2, not yet in a CI run |
 | array_standby_leakage (array configuration) | at most 1 uA | 0.414 uA | ff, 1.32 V, 85 C | met, extracted |
 | latchup_tie_distance (own, array configuration), LU.b | at most 20 um | 12.5 um | drawn array | met |
 | wide_metal_spacing (own, array configuration) | 0 places | 0 | drawn array | met |
@@ -109,24 +110,55 @@ The array is drawn by `scripts/draw_array.py` (KLayout's Python module) and writ
 
 `signoff/flebit_array.toml` judges the drawn array alone: the kit's DRC deck, an LVS match against the schematic of the half cell, precharge cell, bitcell and array, the standby leakage row on the extracted netlist, and two rules measured by the project's own script (`scripts/layout_rules.py`): the largest distance from any N+ area outside a well to a substrate tie (LU.b) and the wide-metal spacings, which the kit's deck checks only in part. `signoff/flebit.toml` simulates the extracted array in every whole-macro testbench. In run C, as in run B, the array had zero DRC errors, matched in LVS, carried 707.7 fF of extracted wiring (the sum of the extracted capacitors in the run's netlist), and met its rows with 0.414 uA of standby leakage, 12.5 um to the farthest substrate tie and no wide-metal spacing violation (SIGNOFF PASS).
 
-## 6 Set-up
+## 6 Routed controller
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, Magic, Netgen, KLayout with a Python that has its module (`$PYTHON_EXE`), Python 3 with pip, and the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The controller is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2). Its settings, constraints and Tcl hooks are in `flow/flebit_ctrl/`, and `python3 -m flebit.flow` runs the flow in `build/flow/orfs` and judges its result. The clock phases are kept as synthesised. The nets between the phase gates and delay cells are marked do-not-touch from the floorplan on, CLK feeds the phase gates and the six registers clocked every cycle directly, and the data clock is split by hand into two leaf buffers ahead of the tree builder, which then builds nothing (design failures 3.5 and 3.8). The flow's hold repair puts one delay cell on each D input, because the data register is clocked late through its clock gate.
+
+The script times the routed database with the flow's extracted SPEF at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, and compares each phase gate and delay cell and its connections with the flow's own synthesised netlist. A latch that borrows is judged by what is left of its largest borrow (design failure 3.7). It printed the figures below in run F1 and again in run F2.
+
+| Figure | Value | Where |
+|---|---|---|
+| flow.setup_slack_ns | 0.0787 | D_R[12], slow corner |
+| flow.hold_slack_ns | 0.0582 | u_data_gate_and, fast corner |
+| flow.route_violations | 0 | detailed route and antenna check |
+| flow.phase_chain_changes | 0 | 15 phase gates and delay cells |
+
+`make flow`, part of `make all`, runs the same script as `python3 -m flebit.flow spice` and writes `build/flow/flebit_ctrl_routed.spice`. This subcircuit has the port order of `build/ctrl/flebit_ctrl.spice`, every routed cell but the fill cells with its pins in the kit's order, and one capacitor from each net to VSS that holds the net's extracted wire capacitance, coupling included. Both commands reuse the flow's result while the RTL and `flow/flebit_ctrl/` are unchanged (their digest is kept in `build/flow/orfs.inputs`), so CI runs the flow once, in `make all`. The flow took 45 s on 2 cores in run F1 and 119 s in the `make -j2 all` ahead of run F2, on a machine shared with other jobs. Run F2 reused that result, as its log states, and took 3.5 s of wall time for the timing and the netlist checks. A second flow run from the same inputs gave the same netlist (run F1).
+
+The routed controller holds 84 cells and 667 fill cells. The cells take 1872 um2 of a 4226 um2 core (44 % utilisation) on a 10255 um2 die, as the flow's final report gives them for the result of run F2.
+
+The flow's final report counts one max-fanout violation, at the CLK port, which drives 11 loads as in the synthesised netlist (design failure 3.8, runs F1 and F2).
+
+The phase testbench was run at tt on a copy of its deck that includes the routed netlist in place of the synthesised one (run F3), and on the deck as committed (run F4). The routed netlist has the same `.subckt flebit_ctrl` ports in the same order and simulates without error. The table below compares the two runs. With the extracted wire loads WL_EN rises about 0.04 ns later, so the address and precharge margins grow although A_R is valid about 0.02 ns later. Every count row is 0 on both netlists.
+
+| Row | Limit | Synthesised, -40 C | Routed, -40 C | Synthesised, 85 C | Routed, 85 C |
+|---|---|---|---|---|---|
+| phase_precharge_off | at least 0.2 ns | 0.657 ns | 0.675 ns | 0.801 ns | 0.821 ns |
+| phase_address | at least 0.2 ns | 0.263 ns | 0.273 ns | 0.388 ns | 0.401 ns |
+| phase_wordline_off | at least 0.2 ns | 0.540 ns | 0.547 ns | 0.689 ns | 0.696 ns |
+| phase_sense_reset | at least 0.1 ns | 0.288 ns | 0.287 ns | 0.359 ns | 0.358 ns |
+| phase_sense_settled | at least 0.2 ns | 3.832 ns | 3.805 ns | 3.598 ns | 3.570 ns |
+
+At ff and -40 C, where the controller-only rows of run C have their smallest margins, the routed netlist gave 0.506 ns for phase_precharge_off, 0.241 ns for phase_address, 0.431 ns for phase_wordline_off and 0.222 ns for phase_sense_reset, with every count row at 0 (run F5). In sign-off these rows still simulate the synthesised netlist, and the routed_controller item of `signoff/pending` stays open until every testbench includes the routed one.
+
+## 7 Set-up
+
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout with a Python that has its module (`$PYTHON_EXE`), Python 3 with pip, and the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 ```
 python3 -m pip install numpy scipy pytest matplotlib
 make test
 ```
 
-`make` builds every netlist, deck and the array layout from source, `make sim` runs the pattern testbench at the typical corner, and `make test` runs the Python tests and then `signoff run` on `signoff/flebit_array.toml` and `signoff/flebit.toml`. `make views` draws the layout pictures and `make crossings` repeats the corner crossings. `make margins300` runs the margin rows with 300 mismatch samples, outside CI. CI runs `.ci/run`, which installs the Python packages (and the klayout module where `$PYTHON_EXE` lacks it), checks that the committed generated files (array and top-level netlists and whole-macro decks) equal their generators' output, prints the pending list and calls `make test`.
+`make` builds every netlist, deck, the array layout and the routed controller from source, `make sim` runs the pattern testbench at the typical corner, and `make test` runs the Python tests and then `signoff run` on `signoff/flebit_array.toml` and `signoff/flebit.toml`. `make views` draws the layout pictures and `make crossings` repeats the corner crossings. `make margins300` runs the margin rows with 300 mismatch samples, outside CI. CI runs `.ci/run`, which installs the Python packages (and the klayout module where `$PYTHON_EXE` lacks it), checks that the committed generated files (array and top-level netlists and whole-macro decks) equal their generators' output, prints the pending list and calls `make test`.
 
-## 7 Run time
+## 8 Run time
 
 In run C the five pattern runs at tt, ss, ff, sf and fs started together and took 16 to 18 minutes of wall time each (07:32 to 07:49 to 07:51), and the run at 0.9 V, which started when a core came free, took 13 minutes. Each ran on one core while eight simulations ran together, so its wall time is close to its CPU time. With the extracted array and the former 0.1 ns step limit, the run at tt had taken 23 minutes (run D6). The step limit is now 0.3 ns, which took 14 % off a bitline run and changed its split by 1 ps against 0.1 ns, both 24 ps from a run with a 10 ps step at reltol 1e-4 (run D8). The run limit is 30 minutes, 1.5 times the slowest run at 20 minutes.
 
 Run C took 2092 s (35 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 1797 s and the planted sense fault 265 s. Run B had taken 2501 s, with 2093 s for the rows and 378 s for the fault. The saving comes from the sense testbench, whose offset searches now limit their steps to 7.5 ps instead of 5 ps, a quarter less CPU time a sample, with no offset moved by more than 0.08 mV over 30 samples at fs and ss (run D21). On a pattern deck cut to 205 ns, 88 % of the CPU time is device evaluation at about 4.5 Newton iterations a time point, and no solver option saved time without moving the wordline timing by 60 ps or more (run D20), so the pattern options stand. This is still more than 30 minutes, because the sixth pattern run starts only after one of the first five finishes, in signoff's run order, and it stands in the pending list.
 
-## 8 Runs
+## 9 Runs
 
 Every figure above names the run that made it. Runs D and M are `signoff sim` runs of one bench, made on 2026-12-25 while commit f142244 was built, in the state named.
 
@@ -157,10 +189,17 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | D21 | `signoff sim signoff/flebit.toml sense --corner fs,ss --samples 30 -j 2` with 5, 7.5, 10 and 20 ps search steps | commit 945e99c |
 | M5 | `signoff sim signoff/flebit.toml sense --corner fs --samples 300 -j 5` | commit 3ea9c47 |
 | M6 | `signoff sim signoff/flebit.toml sense --corner tt,ss,ff,sf --samples 300 -j 7` | commit 3ea9c47 |
+| F1 | `python3 -m flebit.flow` | the last flow run before commit 54dda6c, with the same figures as F2 |
+| F2 | `signoff sim signoff/flebit.toml flow --out build/signoff/flow_check -j 1` | commit 54dda6c, after `make -j2 all` |
+| F3 | `signoff sim signoff/flebit.toml ctrl_phases --corner tt --out build/signoff/ctrl_routed_tt -j 1` | as F2, deck including `build/flow/flebit_ctrl_routed.spice` (not committed) |
+| F4 | `signoff sim signoff/flebit.toml ctrl_phases --corner tt --out build/signoff/ctrl_synth_tt -j 1` | as F2 |
+| F5 | `signoff sim signoff/flebit.toml ctrl_phases --corner ff --out build/signoff/ctrl_routed_ff -j 1` | as F3 |
+
+Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
-## 9 Layout of the repository
+## 10 Layout of the repository
 
 The table lists where each part lives.
 
@@ -169,8 +208,9 @@ The table lists where each part lives.
 | cells/ | xschem leaf schematics (half cell, precharge, write driver, sense amplifier, predecoder, row driver) |
 | spice/ | SPICE above the leaves: bitcell, array (written by scripts/make_array.py), decoder, top level (written by flebit/top.py) |
 | rtl/, synth/ | controller SystemVerilog and its Yosys script |
+| flow/flebit_ctrl/ | settings, constraints and Tcl hooks of the controller's stock OpenROAD flow |
 | scripts/ | array netlist writer, controller netlist writer with the kit's pin order, array layout script, layout pictures, own layout rule script, configuration of the corner crossings |
-| flebit/ | Python package: top level and whole-macro deck generators, butterfly and write-margin extraction, error count |
+| flebit/ | Python package: top level and whole-macro deck generators, flow script and routed netlist writer, butterfly and write-margin extraction, error count |
 | benches/ | ngspice testbenches, some generated by the flebit package |
 | signoff/ | sign-off configurations of the macro and of the drawn array, locked limits and the pending list |
 | doc/ | design review table, design failures, corner crossings, layout pictures |
