@@ -3,7 +3,7 @@
 * ctrl_phases.sp  Controller phase timing on transistors
 * ==============================================================================
 
-.include ../build/ctrl/flebit_ctrl.spice
+.include ../build/flow/flebit_ctrl_routed.spice
 
 Vdd vdd 0 {vdd}
 

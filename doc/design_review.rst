@@ -93,8 +93,8 @@ covers it.
 ---------------
 
 A second reading of the plan raised the cases below, found by reading alone.
-The second was fixed in the bitline testbench and rerun in sign-off run A; the
-first needs the routed controller, which is not built yet.
+The second was fixed in the bitline testbench and rerun in sign-off run A. The
+first was closed once the controller was routed.
 
 .. list-table::
    :header-rows: 1
@@ -111,10 +111,13 @@ first needs the routed controller, which is not built yet.
        address flip-flops at ss could let WL_EN rise before the new address
        settles.
      - high
-     - Not built yet. Once the controller is routed, the whole-macro benches
-       must simulate the routed netlist with its wire loads, and each ordering
-       of the phase table is measured at every corner.
-     - signoff/pending (routed_controller).
+     - The controller is routed by the kit's stock OpenROAD flow, and every
+       whole-macro testbench and the phase testbench include the routed
+       netlist with one grounded capacitor a net for its extracted wire load.
+       The flow builds no clock tree and keeps the phase gates and delay
+       cells as synthesised.
+     - Phase rows at every corner and both temperature ends, flow_phase_chain
+       and the flow rows (README, sections 2 and 6).
    * - S2
      - The split bench wrote and then read the same row, so charge that
        precharge left behind counted towards the split and a weak precharge

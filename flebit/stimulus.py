@@ -31,7 +31,7 @@ NETLISTS = [
     "../spice/flebit_decoder.spice",
     "../spice/flebit_array.spice",
     "../spice/flebit_bitcell.spice",
-    "../build/ctrl/flebit_ctrl.spice",
+    "../build/flow/flebit_ctrl_routed.spice",
 ]
 
 
