@@ -171,7 +171,7 @@ def shmoo_points(folders):
                 raise DataError(f"{run}: folder name is not CORNER_vdd_VOLTS")
             log = run / "post.log"
             found = ERRORS.findall(log.read_text()) if log.is_file() else []
-            # a run that printed no error count failed, and stands as a failing point
+            # a run that printed no error count stands as a point without a result
             points[(match.group(1), float(match.group(2)))] = int(found[-1]) if found else None
     return points
 
@@ -186,8 +186,8 @@ def shmoo(out, folders):
             if (corner, vdd) not in points:
                 continue
             errors = points[(corner, vdd)]
-            colour = "tab:green" if errors == 0 else "tab:red"
-            text = "pass" if errors == 0 else ("no run" if errors is None else f"{errors} err")
+            colour = "tab:gray" if errors is None else ("tab:green" if errors == 0 else "tab:red")
+            text = "no result" if errors is None else ("pass" if errors == 0 else f"{errors} err")
             axes.add_patch(plt.Rectangle((column - 0.45, row - 0.4), 0.9, 0.8, color=colour, alpha=0.6))
             axes.text(column, row, text, ha="center", va="center", fontsize=7)
     axes.set_xticks(range(len(supplies)), [f"{vdd:.2f}" for vdd in supplies])

@@ -142,7 +142,56 @@ The phase testbench was run at tt on a copy of its deck that includes the routed
 
 At ff and -40 C, where the controller-only rows of run C have their smallest margins, the routed netlist gave 0.506 ns for phase_precharge_off, 0.241 ns for phase_address, 0.431 ns for phase_wordline_off and 0.222 ns for phase_sense_reset, with every count row at 0 (run F5). In sign-off these rows still simulate the synthesised netlist, and the routed_controller item of `signoff/pending` stays open until every testbench includes the routed one.
 
-## 7 Set-up
+## 7 Real-number model
+
+The real-number model in `rtl/model/` stands for the macro in SystemVerilog, with one file for each block. The controller is the real RTL (`rtl/flebit_ctrl.sv`) on the kit's Verilog cells, and its gate delays are annotated from an SDF file. Bitline voltages are `real`. Each column integrates dV/dt = -I/C on BL and BLB in 5 ps steps while precharge is off, where I is the read current of the open cells on the side of their 0 node plus the write driver's current on the side that it pulls low, both tabled over the bitline level, and C is the bitline capacitance tabled the same way. Precharge holds both lines at VDD. An open cell is written when the bitline on the side of its 1 node falls below the cell's trip point. At the rising edge of SAE the sense amplifier compares BL - BLB with its offset, and Q follows after the resolution delay tabled over the overdrive beyond the offset. Each wordline follows WL_EN by the rise and fall delays of the decoder with its wordline load.
+
+No parameter is typed in. The model bench (`python3 -m flebit.model`, bench `model` in `signoff/flebit.toml`) simulates the blocks at the corner being judged through the kit header and the netlists that signoff supplies, with the array extracted from its layout, and writes `flebit_model_params.svh` and `flebit_ctrl.sdf` into its run folder. The table lists where each parameter comes from and its value in run P1.
+
+| Parameter | Testbench | Value at tt (run P1) |
+|---|---|---|
+| Bitline capacitance | column 0 of the extracted array with its sense amplifier and write driver, discharged by 10 uA | 16.9 to 17.2 fF |
+| Wordline rise and fall after WL_EN | controller and decoder with the measured wordline and bitline loads | 0.240 and 0.248 ns |
+| Cell read current | one bitcell, bitline swept down with the wordline open | 53.4 uA at 0.95 VDD, 20.0 uA at 0.1 VDD |
+| Write driver current | one write driver, bitline swept down | 456 uA at 0.95 VDD, 163 uA at 0.1 VDD |
+| Write trip point | bitcell holding 1 on the swept side, both sides | 447 mV |
+| Sense offset | sense amplifier on the bitline load, 15 more on the SAE buffer, bisection over BL - BLB with the higher input at VDD | -1.08 mV |
+| SAE to Q | the same, at overdrives of 20 mV to the full supply beyond the offset | 0.574 to 0.467 ns (Q rising) |
+| Controller gate delays | the controller with its real decoder, precharge row, write drivers and sense amplifiers | 15 instances, rise and fall |
+
+The same bench then reads row 15 from a checkerboard once in the model (`benches/flebit_model_read_tb.sv`, Icarus) and once on the whole macro with the extracted array, its storage nodes set by `.ic` under their extracted names (xarray.xr0c0_q). It prints clock to data from the falling CLK edge to the slowest Q at 50 %, for both, and their difference as `model.clock_to_data_error_pct`. The controller netlist of the transistor read and of the controller testbench is named once, as `CONTROLLER_NETLIST` in `flebit/model.py`, and is the routed controller with its wire loads (section 6).
+
+`make model-typical` runs the bench at tt and keeps its two parameter files in `rtl/model/typical/`, which name the run folder that made them. The files in the repository come from run P5, on the routed controller. The logic testbench (`benches/flebit_model_tb.sv`, bench `logic`, `make logic`) drives the model with those files. It writes and reads back the checkerboard, its inverse and the address-in-data pattern on all 16 words, then runs March C- with all-0 and all-1 words, checks each of the 128 reads just before the next rising edge and prints `logic.failures`.
+
+The table gives the figures of the model runs. Runs P1 and P2 simulated the synthesised controller, and runs P5 and P6 the routed one.
+
+| Figure | Model | Transistors | Row | Run |
+|---|---|---|---|---|
+| Clock to data, falling CLK to Q at 50 %, tt | 0.737 ns | 0.733 ns, extracted array | model_agreement, 0.55 % (at most 15 %), met | P1 |
+| Access time, rising CLK to Q at 50 %, tt | 5.737 ns | 5.733 ns, extracted array | printed only | P1 |
+| Bitline split of 100 mV on row 15, from rising CLK, tt | 1.185 ns | | printed only | P1 |
+| Sense offset without mismatch, tt | -1.08 mV | | model_sense_offset (own), within 10 mV, met | P1 |
+| Failed reads of the logic testbench, 128 checked | 0 | | logic_bench, met | P2 |
+| Clock to data, falling CLK to Q at 50 %, tt, routed controller | 0.757 ns | 0.751 ns, extracted array | model_agreement, 0.84 %, met | P5 |
+| Bitline split of 100 mV on row 15, from rising CLK, tt, routed controller | 1.211 ns | | printed only | P5 |
+| Failed reads of the logic testbench, 128 checked, parameters of P5 | 0 | | logic_bench, met | P6 |
+
+The model gives clock to data and access time only. It has no setup or hold times at the inputs, because Icarus does not support the timing checks of the kit's Verilog cells, and no minimum clock low, because precharge restores its bitlines at once. Nor does it give a minimum clock high, since the read testbench keeps the 10 ns period and no run shortens the high phase.
+
+The own row model_sense_offset holds the sense amplifier's offset without mismatch within 10 mV at tt and at fs, where the offset sigma is largest, because the sense offset rows judge the sigma about the mean and would pass an amplifier drawn unbalanced. The planted fault `tests/faults/sense_latch_length.patch` leaves one NMOS of the cross-coupled latch at the default length of 0.13 um. In the model bench of a copy with that slip, the offset was -89.3 mV at tt (run P3), -117.8 mV at ss and -85.1 mV at ff (run P4), and the row failed at all three.
+
+| Run | Command | State |
+|---|---|---|
+| P1 | `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/model_tt -j 1` | commit 53c73e2, 9 min 35 s of wall time on one core of a shared machine |
+| P2 | `signoff sim signoff/flebit.toml logic --out build/signoff/logic -j 1` | commit 933bc38, with the parameter files of P1 in `rtl/model/typical/`, 52 s |
+| P3 | `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/fault_latch_tt -j 1` | a copy of commit 53c73e2 with `tests/faults/sense_latch_length.patch` applied and `make netlists` rerun, 10 min 5 s |
+| P4 | `signoff sim signoff/flebit.toml model --corner ss,ff --out build/signoff/fault_latch_ss_ff -j 2` | the copy of P3, 17 min 12 s of wall time on two cores of a shared machine |
+| P5 | `make model-typical`, which runs `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/model_typical` and keeps its parameter files | commit d3f7ef4, routed controller |
+| P6 | `signoff sim signoff/flebit.toml logic --out build/signoff/logic_p6 -j 1` | as P5, with the parameter files of P5, 30 s |
+
+Runs P1 to P6 were made on 2026-12-25. P1 gave the same figures and the same parameter files as an earlier run of the bench on commit 05f7f6e.
+
+## 8 Set-up
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout with a Python that has its module (`$PYTHON_EXE`), Python 3 with pip, and the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -153,13 +202,13 @@ make test
 
 `make` builds every netlist, deck, the array layout and the routed controller from source, `make sim` runs the pattern testbench at the typical corner, and `make test` runs the Python tests and then `signoff run` on `signoff/flebit_array.toml` and `signoff/flebit.toml`. `make views` draws the layout pictures and `make crossings` repeats the corner crossings. `make margins300` runs the margin rows with 300 mismatch samples, outside CI. CI runs `.ci/run`, which installs the Python packages (and the klayout module where `$PYTHON_EXE` lacks it), checks that the committed generated files (array and top-level netlists and whole-macro decks) equal their generators' output, prints the pending list and calls `make test`.
 
-## 8 Run time
+## 9 Run time
 
 In run C the five pattern runs at tt, ss, ff, sf and fs started together and took 16 to 18 minutes of wall time each (07:32 to 07:49 to 07:51), and the run at 0.9 V, which started when a core came free, took 13 minutes. Each ran on one core while eight simulations ran together, so its wall time is close to its CPU time. With the extracted array and the former 0.1 ns step limit, the run at tt had taken 23 minutes (run D6). The step limit is now 0.3 ns, which took 14 % off a bitline run and changed its split by 1 ps against 0.1 ns, both 24 ps from a run with a 10 ps step at reltol 1e-4 (run D8). The run limit is 30 minutes, 1.5 times the slowest run at 20 minutes.
 
 Run C took 2092 s (35 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 1797 s and the planted sense fault 265 s. Run B had taken 2501 s, with 2093 s for the rows and 378 s for the fault. The saving comes from the sense testbench, whose offset searches now limit their steps to 7.5 ps instead of 5 ps, a quarter less CPU time a sample, with no offset moved by more than 0.08 mV over 30 samples at fs and ss (run D21). On a pattern deck cut to 205 ns, 88 % of the CPU time is device evaluation at about 4.5 Newton iterations a time point, and no solver option saved time without moving the wordline timing by 60 ps or more (run D20), so the pattern options stand. This is still more than 30 minutes, because the sixth pattern run starts only after one of the first five finishes, in signoff's run order, and it stands in the pending list.
 
-## 9 Runs
+## 10 Runs
 
 Every figure above names the run that made it. Runs D and M are `signoff sim` runs of one bench, made on 2026-12-25 while commit f142244 was built, in the state named.
 
@@ -200,7 +249,7 @@ Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
-## 10 Layout of the repository
+## 11 Layout of the repository
 
 The table lists where each part lives.
 
@@ -216,47 +265,3 @@ The table lists where each part lives.
 | signoff/ | sign-off configurations of the macro and of the drawn array, locked limits and the pending list |
 | doc/ | design review table, design failures, corner crossings, layout pictures |
 | tests/ | pytest tests; tests/cases holds inputs written for them and tests/faults the planted faults |
-
-## 10 Real-number model
-
-The real-number model in `rtl/model/` stands for the macro in SystemVerilog, with one file for each block. The controller is the real RTL (`rtl/flebit_ctrl.sv`) on the kit's Verilog cells, and its gate delays are annotated from an SDF file. Bitline voltages are `real`. Each column integrates dV/dt = -I/C on BL and BLB in 5 ps steps while precharge is off, where I is the read current of the open cells on the side of their 0 node plus the write driver's current on the side that it pulls low, both tabled over the bitline level, and C is the bitline capacitance tabled the same way. Precharge holds both lines at VDD. An open cell is written when the bitline on the side of its 1 node falls below the cell's trip point. At the rising edge of SAE the sense amplifier compares BL - BLB with its offset, and Q follows after the resolution delay tabled over the overdrive beyond the offset. Each wordline follows WL_EN by the rise and fall delays of the decoder with its wordline load.
-
-No parameter is typed in. The model bench (`python3 -m flebit.model`, bench `model` in `signoff/flebit.toml`) simulates the blocks at the corner being judged through the kit header and the netlists that signoff supplies, with the array extracted from its layout, and writes `flebit_model_params.svh` and `flebit_ctrl.sdf` into its run folder. The table lists where each parameter comes from and its value in run P1.
-
-| Parameter | Testbench | Value at tt (run P1) |
-|---|---|---|
-| Bitline capacitance | column 0 of the extracted array with its sense amplifier and write driver, discharged by 10 uA | 16.9 to 17.2 fF |
-| Wordline rise and fall after WL_EN | controller and decoder with the measured wordline and bitline loads | 0.240 and 0.248 ns |
-| Cell read current | one bitcell, bitline swept down with the wordline open | 53.4 uA at 0.95 VDD, 20.0 uA at 0.1 VDD |
-| Write driver current | one write driver, bitline swept down | 456 uA at 0.95 VDD, 163 uA at 0.1 VDD |
-| Write trip point | bitcell holding 1 on the swept side, both sides | 447 mV |
-| Sense offset | sense amplifier on the bitline load, 15 more on the SAE buffer, bisection over BL - BLB with the higher input at VDD | -1.08 mV |
-| SAE to Q | the same, at overdrives of 20 mV to the full supply beyond the offset | 0.574 to 0.467 ns (Q rising) |
-| Controller gate delays | the controller with its real decoder, precharge row, write drivers and sense amplifiers | 15 instances, rise and fall |
-
-The same bench then reads row 15 from a checkerboard once in the model (`benches/flebit_model_read_tb.sv`, Icarus) and once on the whole macro with the extracted array, its storage nodes set by `.ic` under their extracted names (xarray.xr0c0_q). It prints clock to data from the falling CLK edge to the slowest Q at 50 %, for both, and their difference as `model.clock_to_data_error_pct`. The controller netlist of the transistor read and of the controller testbench is named once, as `CONTROLLER_NETLIST` in `flebit/model.py`.
-
-`make model-typical` runs the bench at tt and keeps its two parameter files in `rtl/model/typical/`, which name the run that made them. The logic testbench (`benches/flebit_model_tb.sv`, bench `logic`, `make logic`) drives the model with those files. It writes and reads back the checkerboard, its inverse and the address-in-data pattern on all 16 words, then runs March C- with all-0 and all-1 words, checks each of the 128 reads just before the next rising edge and prints `logic.failures`.
-
-The table gives the figures of the model runs.
-
-| Figure | Model | Transistors | Row | Run |
-|---|---|---|---|---|
-| Clock to data, falling CLK to Q at 50 %, tt | 0.737 ns | 0.733 ns, extracted array | model_agreement, 0.55 % (at most 15 %), met | P1 |
-| Access time, rising CLK to Q at 50 %, tt | 5.737 ns | 5.733 ns, extracted array | printed only | P1 |
-| Bitline split of 100 mV on row 15, from rising CLK, tt | 1.185 ns | | printed only | P1 |
-| Sense offset without mismatch, tt | -1.08 mV | | model_sense_offset (own), within 10 mV, met | P1 |
-| Failed reads of the logic testbench, 128 checked | 0 | | logic_bench, met | P2 |
-
-The model gives clock to data and access time only. It has no setup or hold times at the inputs, because Icarus does not support the timing checks of the kit's Verilog cells, and no minimum clock low, because precharge restores its bitlines at once. Nor does it give a minimum clock high, since the read testbench keeps the 10 ns period and no run shortens the high phase.
-
-The own row model_sense_offset holds the sense amplifier's offset without mismatch within 10 mV at every corner, because the sense offset rows judge the sigma about the mean and would pass an amplifier drawn unbalanced. The planted fault `tests/faults/sense_latch_length.patch` leaves one NMOS of the cross-coupled latch at the default length of 0.13 um. In the model bench of a copy with that slip, the offset was -89.3 mV at tt (run P3), -117.8 mV at ss and -85.1 mV at ff (run P4), and the row failed at all three.
-
-| Run | Command | State |
-|---|---|---|
-| P1 | `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/model_tt -j 1` | commit 53c73e2, 9 min 35 s of wall time on one core of a shared machine |
-| P2 | `signoff sim signoff/flebit.toml logic --out build/signoff/logic -j 1` | commit 933bc38, with the parameter files of P1 in `rtl/model/typical/`, 52 s |
-| P3 | `signoff sim signoff/flebit.toml model --corner tt --out build/signoff/fault_latch_tt -j 1` | a copy of commit 53c73e2 with `tests/faults/sense_latch_length.patch` applied and `make netlists` rerun, 10 min 5 s |
-| P4 | `signoff sim signoff/flebit.toml model --corner ss,ff --out build/signoff/fault_latch_ss_ff -j 2` | the copy of P3, 17 min 12 s of wall time on two cores of a shared machine |
-
-Runs P1 to P4 were made on 2026-12-25. P1 gave the same figures and the same parameter files as an earlier run of the bench on commit 05f7f6e.
