@@ -11,12 +11,12 @@ CELLS     := flebit_halfcell flebit_precharge flebit_write_driver \
              flebit_sense_amp flebit_predecoder flebit_row_driver
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 DECKS     := benches/pattern.sp benches/bitline.sp benches/energy.sp benches/leakage.sp \
-             benches/overshoot.sp
+             benches/overshoot.sp benches/march.sp benches/input_timing.sp
 
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all netlists ctrl decks sim test pytest signoff margins300 clean
+.PHONY: all netlists ctrl decks sim test pytest signoff margins300 march clean
 
 all: netlists ctrl decks layout
 
@@ -109,6 +109,13 @@ margins300: all
 	signoff sim $(CONFIG) snm --samples 300 --out build/signoff/margins300_snm -j $(JOBS)
 	signoff sim $(CONFIG) write --samples 300 --out build/signoff/margins300_write -j $(JOBS)
 	signoff sim $(CONFIG) sense --samples 300 --out build/signoff/margins300_sense -j $(JOBS)
+
+# March C- on transistors at typical, kept out of CI for its run time; the
+# result is recorded in the README.
+MARCH_OUT ?= build/signoff/march
+
+march: all
+	signoff sim scripts/march.toml march --corner tt -j 1 --out $(MARCH_OUT)
 
 clean:
 	rm -rf build

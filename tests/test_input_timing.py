@@ -1,0 +1,153 @@
+# ==============================================================================
+# test_input_timing.py  input setup and hold searches and their deck
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from flebit import input_timing, stimulus
+from flebit.input_timing import HOLD, NODES, SETUP, SOURCES, Search
+
+
+def search_named(name):
+    return next(search for search in input_timing.searches() if search.name == name)
+
+
+def control_of(text):
+    return re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)[1]
+
+
+def compose(control, name):
+    return [int(entry) for entry in re.search(rf"(?m)^compose {name} values (.*)$", control)[1].split()]
+
+
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+def test_every_input_is_tested_both_ways_for_setup_and_hold():
+    covered = set()
+    for search in input_timing.searches():
+        for source, kind in search.tests.items():
+            first, edge = search.levels[source]
+            covered.add((input_timing.input_of(source), kind, edge))
+    assert covered == {(name, kind, edge) for name in input_timing.INPUTS for kind in (SETUP, HOLD) for edge in (0, 1)}
+
+
+def test_data_groups_cover_every_pin_once():
+    pins = [bit for source in SOURCES if source.startswith("d_group") for bit in input_timing.data_pins(source)]
+    assert sorted(pins) == list(range(stimulus.BITS))
+    assert input_timing.data_pins("d_group1") == [1, 5, 9, 13]
+    assert input_timing.pin_of("d_group3") == "d3"
+
+
+def test_address_and_data_expectations():
+    search = search_named("address and data")
+    before, after, read = search.expected()
+    assert [before[f"a_r{bit}"] for bit in range(4)] == [0, 1, 0, 1]
+    assert [after[f"a_r{bit}"] for bit in range(4)] == [1, 0, 1, 0]
+    assert before["d_r1"] == 1 and after["d_r1"] == 0
+    assert before["d_r4"] == 0 and after["d_r4"] == 1
+    assert after["wen_col"] == 1 and after["pre_b"] == 1 and not read
+    assert search.after("a2") == 0 and search.after("a0") == 1
+    assert search.owner("a_r2") == "a2"
+    assert search.owner("d_r13") == "d_group1"
+    assert search.owner("wl_en") is None
+
+
+def test_idle_edge_keeps_the_data_register():
+    before, after, read = search_named("ce setup fall").expected()
+    assert after["pre_b"] == 0 and after["wl_en"] == 0 and after["wen_col"] == 0 and not read
+    assert all(before[f"d_r{bit}"] == after[f"d_r{bit}"] for bit in range(stimulus.BITS))
+    assert any(before[f"d_r{bit}"] for bit in range(stimulus.BITS))
+
+
+def test_read_edge_senses_and_keeps_the_data_register():
+    search = search_named("we hold fall")
+    before, after, read = search.expected()
+    assert read and after["wen_col"] == 0 and after["pre_b"] == 1
+    assert all(before[f"d_r{bit}"] == after[f"d_r{bit}"] for bit in range(stimulus.BITS))
+    assert search.after("we") == 1
+
+
+def test_write_edge_after_idle_loads_the_data_register():
+    before, after, read = search_named("ce setup rise").expected()
+    assert not any(before[f"d_r{bit}"] for bit in range(stimulus.BITS))
+    assert [after[f"d_r{bit}"] for bit in range(4)] == [0, 1, 0, 1]
+    assert after["wen_col"] == 1 and not read
+
+
+# ------------------------------------------------------------------------------
+# Bad searches
+# ------------------------------------------------------------------------------
+
+def levels():
+    return input_timing.steady((1, 1), (1, 1))
+
+
+def test_missing_source_is_refused():
+    partial = levels()
+    del partial["a3"]
+    with pytest.raises(ValueError, match="levels must cover"):
+        Search("partial", partial, {"a0": SETUP})
+
+
+def test_source_that_does_not_change_is_refused():
+    with pytest.raises(ValueError, match="does not change"):
+        Search("flat", levels(), {"ce": SETUP})
+
+
+def test_control_input_shares_no_search():
+    both = levels()
+    both["ce"] = (0, 1)
+    with pytest.raises(ValueError, match="only source under test"):
+        Search("shared", both, {"ce": SETUP, "a0": HOLD})
+
+
+@pytest.mark.parametrize("tests", [{}, {"a0": 3}, {"clk": SETUP}])
+def test_bad_tests_are_refused(tests):
+    with pytest.raises(ValueError):
+        Search("bad", levels(), tests)
+
+
+def test_level_out_of_range_is_refused():
+    wrong = levels()
+    wrong["we"] = (1, 2)
+    with pytest.raises(ValueError, match="two of 0 and 1"):
+        Search("wrong", wrong, {"a0": SETUP})
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def test_tables_have_one_entry_for_each_source_and_node():
+    searches = input_timing.searches()
+    control = control_of(input_timing.deck_text())
+    for name in ("source_role", "source_first", "source_edge", "source_after"):
+        assert len(compose(control, name)) == len(searches) * len(SOURCES)
+    for name in ("node_before", "node_after", "node_owner"):
+        assert len(compose(control, name)) == len(searches) * len(NODES)
+    assert compose(control, "search_sense") == [int(search.expected()[2]) for search in searches]
+    owners = compose(control, "node_owner")
+    assert owners[NODES.index("a_r2")] == SOURCES.index("a2")
+    assert owners[NODES.index("pre_b")] == input_timing.SHARED
+
+
+def test_deck_uses_the_shared_netlists_and_loops():
+    text = input_timing.deck_text()
+    for path in stimulus.NETLISTS:
+        assert f".include {path}" in text
+    control = control_of(text)
+    assert f"while search < {len(input_timing.searches())}" in control
+    assert f"while step < {input_timing.BISECTIONS + 1}" in control
+    assert "foreach name $nodes" in control
+    assert not re.search(r"v\((a_r|d_r)\d+\)", control)
+    assert "print setup_ns hold_ns" in control
+
+
+def test_committed_deck_is_current():
+    deck = Path(__file__).resolve().parents[1] / "benches" / "input_timing.sp"
+    assert deck.read_text() == input_timing.deck_text()
