@@ -150,3 +150,16 @@ of sign-off run A in the README where that run covers them.
     Setting mm_ok=0 on some kit devices to attribute offset changed the random
     draws of every other device. Offset is attributed with fixed gate-offset
     sources instead.
+
+4.4 Register push-out hidden by a later phase
+    The first input timing search held each test to the latest crossing among
+    its own registers and the phase outputs that every test shares. The
+    wordline enable crosses well after the registers, so a register that
+    captured late but inside that time passed. Each register and phase output
+    is now held to 1.1 times its own crossing at the relaxed end.
+
+4.5 Negative entries of a compose table
+    compose reads ``0 -0.1`` as one difference, so a table of bisection
+    windows came out one entry short, with the entries after it shifted. A
+    negative entry is now written in brackets, and a test checks the length
+    and form of every window table.

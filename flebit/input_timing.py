@@ -35,13 +35,28 @@ MAX_STEP_NS = 0.1
 # Search
 # ------------------------------------------------------------------------------
 
-# Offset of a source from the edge under test (ns), positive on the relaxed side
-RANGE_LOW_NS = -0.5
-RANGE_HIGH_NS = 1.0
-BISECTIONS = 4
+STEADY, SETUP, HOLD = 0, 1, 2
+
+# Offset of a source from the edge under test (ns), positive on the relaxed side.
+# Each search first runs every source at the relaxed end, then bisects a window
+# below it. The figure is that of the closest passing trial, so an edge below
+# the window reports the lowest trial and one above the highest trial reports
+# the relaxed end.
+RELAXED_NS = 1.0
+SETUP_WINDOW_NS = (0.0, 0.8)
+HOLD_WINDOW_NS = (-0.1, 0.7)
+
+# One run takes half a minute or more on the whole macro, so the searches are
+# kept short. The address and data search judges eight sources in each run and
+# takes three bisections (0.1 ns), the CE and WE setup searches take two
+# (0.2 ns), and the CE and WE hold searches one, a single trial at 0.3 ns,
+# because their edges lie near zero.
+ADDRESS_DATA_BISECTIONS = 3
+CONTROL_BISECTIONS = {SETUP: 2, HOLD: 1}
 
 # A register or phase output that must change may cross at most this much later
-# than at the relaxed end, so that a slow capture counts as a miss.
+# than at the relaxed end, so that a slow capture counts as a miss. Each node is
+# held to its own crossing, so a late register is not hidden by a later phase.
 PUSH_OUT = 1.1
 
 INPUTS = ("a", "d", "we", "ce")
@@ -52,7 +67,6 @@ SOURCES = ("ce", "we", "a0", "a1", "a2", "a3") + tuple(f"d_group{group}" for gro
 NODES = ([f"a_r{bit}" for bit in range(4)] + [f"d_r{bit}" for bit in range(BITS)]
          + ["pre_b", "wl_en", "wen_col"])
 
-STEADY, SETUP, HOLD = 0, 1, 2
 
 # Owner index of a node that counts for every test of its search
 SHARED = len(SOURCES)
@@ -85,11 +99,12 @@ class Search:
 
     levels maps each source to (first, edge); tests maps a source under test to
     SETUP or HOLD. A source under hold test returns to its first level after the
-    edge under test.
+    edge under test. bisections counts the trials after the relaxed end.
     """
     name: str
     levels: dict
     tests: dict
+    bisections: int = 1
 
     def __post_init__(self):
         if set(self.levels) != set(SOURCES):
@@ -105,12 +120,18 @@ class Search:
             first, edge = self.levels[source]
             if first == edge:
                 raise ValueError(f"search {self.name}: {source} is under test but does not change at the edge")
+        if self.bisections < 1:
+            raise ValueError(f"search {self.name}: at least one bisection is needed")
         control = [source for source in ("ce", "we") if source in self.tests]
         if control and len(self.tests) > 1:
             raise ValueError(f"search {self.name}: CE or WE under test must be the only source under test")
 
     def role(self, source):
         return self.tests.get(source, STEADY)
+
+    def window(self, source):
+        """Bisection window of a source under test, or (0, 0) for a steady one."""
+        return {SETUP: SETUP_WINDOW_NS, HOLD: HOLD_WINDOW_NS}.get(self.role(source), (0, 0))
 
     def after(self, source):
         first, edge = self.levels[source]
@@ -175,13 +196,15 @@ def searches():
     both = steady((1, 1), (1, 1), address=(0b1010, 0b0101), data=(0b1010, 0b0101))
     address_data = Search("address and data", both,
                           {"a0": SETUP, "a1": SETUP, "a2": HOLD, "a3": HOLD,
-                           "d_group0": SETUP, "d_group1": SETUP, "d_group2": HOLD, "d_group3": HOLD})
+                           "d_group0": SETUP, "d_group1": SETUP, "d_group2": HOLD, "d_group3": HOLD},
+                          bisections=ADDRESS_DATA_BISECTIONS)
     found = [address_data]
     for source, other in (("ce", "we"), ("we", "ce")):
         for kind, kind_name in ((SETUP, "setup"), (HOLD, "hold")):
             for first, edge, direction in ((0, 1, "rise"), (1, 0, "fall")):
                 levels = steady((first, edge), (1, 1)) if source == "ce" else steady((1, 1), (first, edge))
-                found.append(Search(f"{source} {kind_name} {direction}", levels, {source: kind}))
+                found.append(Search(f"{source} {kind_name} {direction}", levels, {source: kind},
+                                    bisections=CONTROL_BISECTIONS[kind]))
     return found
 
 
@@ -189,13 +212,21 @@ def searches():
 # Deck
 # ------------------------------------------------------------------------------
 
+def compose_number(value):
+    """A compose entry. A negative one is bracketed, because compose reads "0 -0.1" as a difference."""
+    return f"({value:g})" if value < 0 else f"{value:g}"
+
+
 def tables(search_list):
     """compose lines holding every search's source levels and node expectations."""
-    role, first, edge, after = [], [], [], []
-    node_before, node_after, node_owner, sense = [], [], [], []
+    role, first, edge, after, window_low, window_high = [], [], [], [], [], []
+    node_before, node_after, node_owner, sense, runs = [], [], [], [], []
     for search in search_list:
+        runs.append(search.bisections + 1)
         for source in SOURCES:
             role.append(search.role(source))
+            window_low.append(compose_number(search.window(source)[0]))
+            window_high.append(compose_number(search.window(source)[1]))
             first.append(search.levels[source][0])
             edge.append(search.levels[source][1])
             after.append(search.after(source))
@@ -208,7 +239,7 @@ def tables(search_list):
         sense.append(read)
     vectors = {"source_role": role, "source_first": first, "source_edge": edge, "source_after": after,
                "node_before": node_before, "node_after": node_after, "node_owner": node_owner,
-               "search_sense": sense,
+               "search_sense": sense, "search_runs": runs, "window_low": window_low, "window_high": window_high,
                "source_input": [INPUTS.index(input_of(source)) for source in SOURCES]}
     return [f"compose {name} values " + " ".join(str(entry) for entry in entries)
             for name, entries in vectors.items()]
@@ -266,15 +297,22 @@ def judge_lines():
         "let index = vector(length(time))",
         "let clock_high = v(clk) gt half",
         f"let clock_index = vecmin(index + (1 - clock_high * (time ge {TEST_EDGE_NS - 1:g}e-9)) * 1e9)",
+        "if clock_index > length(time) - 1",
+        '  echo "Error: CLK never rises near the edge under test"',
+        "  quit 1",
+        "end",
         *crossing_lines("clock_at", "v(clk)", "clock_index"),
         f"let sample_at = clock_at + {SAMPLE_AFTER_NS:g}e-9",
         "let window = (time ge clock_at) * (time le sample_at)",
+        "* a node due to change is searched from the last sample before the edge, which",
+        "* must still be on the old side, because the next one can already be past it",
+        "let change_window = (index ge clock_index - 1) * (time le sample_at)",
         "let sample_index = vecmax(index * (time le sample_at))",
         "",
         "* right level at the sample point, no crossing where none is due, and",
-        "* the latest crossing where one is",
+        "* no crossing later than at the relaxed end where one is",
         f"let errors = vector({len(SOURCES) + 1}) * 0",
-        f"let latest = vector({len(SOURCES) + 1}) * 0",
+        f"let node_crossing = vector({len(NODES)}) * 0",
         "let node = 0",
         "foreach name $nodes",
         "  let at = search * node_count + node",
@@ -291,20 +329,23 @@ def judge_lines():
         "        let bad = 1",
         "      end",
         "    else",
-        "      let last_wrong = vecmax(index * window * wrong)",
-        "      if last_wrong < clock_index",
+        "      let last_wrong = vecmax(index * change_window * wrong)",
+        "      if last_wrong < clock_index - 1",
         "        let bad = 1",
         "      else",
         "        let right = last_wrong + 1",
         *stimulus.indented(crossing_lines("crossing", "signal", "right"), 4),
         "        let crossing = crossing - clock_at",
+        "        let node_crossing[node] = crossing",
+        "        if step > 0",
+        f"          if crossing > {PUSH_OUT:g} * node_reference[node]",
+        "            let bad = 1",
+        "          end",
+        "        end",
         "      end",
         "    end",
         "  end",
         "  let errors[owner] = errors[owner] + bad",
-        "  if crossing > latest[owner]",
-        "    let latest[owner] = crossing",
-        "  end",
         "  let node = node + 1",
         "end",
         "",
@@ -335,6 +376,10 @@ def judge_lines():
         "    let settled = (pin gt half) eq new_level",
         "    let from = time ge ((change_at[source] - 0.3) * 1e-9)",
         "    let right = vecmin(index + (1 - settled * from) * 1e9)",
+        "    if right > length(time) - 1",
+        '      echo "Error: pin $name never reaches its new level"',
+        "      quit 1",
+        "    end",
         *stimulus.indented(crossing_lines("pin_at", "pin", "right"), 2),
         "    if role = 1",
         "      let run_pin_figure[source] = (clock_at - pin_at) * 1e9",
@@ -374,14 +419,15 @@ def control(search_list):
         f"while search < {len(search_list)}",
     ]
     body = [
-        "* bisection bounds of each source: high passes, low is taken to fail",
-        f"let low = vector({sources}) * 0 + {RANGE_LOW_NS:g}",
-        f"let high = vector({sources}) * 0 + {RANGE_HIGH_NS:g}",
+        "* bisection window of each source, and its closest passing trial",
+        f"let low = window_low[search * source_count, search * source_count + {sources - 1}]",
+        f"let high = window_high[search * source_count, search * source_count + {sources - 1}]",
+        f"let closest = vector({sources}) * 0 + {RELAXED_NS:g}",
         f"let figure = vector({sources}) * 0",
-        f"let reference = vector({sources}) * 0",
+        f"let node_reference = vector({len(NODES)}) * 0",
         "let step = 0",
-        f"while step < {BISECTIONS + 1}",
-        "  let trial = high",
+        "while step < search_runs[search]",
+        f"  let trial = vector({sources}) * 0 + {RELAXED_NS:g}",
         "  if step > 0",
         "    let trial = (low + high) / 2",
         "  end",
@@ -395,16 +441,13 @@ def control(search_list):
         "",
         "  * each test counts its own nodes and the shared ones",
         f"  let shared_errors = vector({sources}) * 0 + errors[shared]",
-        f"  let shared_latest = vector({sources}) * 0 + latest[shared]",
         f"  let test_errors = errors[0,{sources - 1}] + shared_errors",
-        f"  let own_latest = latest[0,{sources - 1}]",
-        "  let test_latest = own_latest + (shared_latest gt own_latest) * (shared_latest - own_latest)",
         "  setplot const",
         "",
         "  if step = 0",
-        "    let reference = {$run_plot}.test_latest",
+        "    let node_reference = {$run_plot}.node_crossing",
         "  end",
-        f"  let passed = ({{$run_plot}}.test_errors eq 0) * ({{$run_plot}}.test_latest le {PUSH_OUT:g} * reference)",
+        "  let passed = {$run_plot}.test_errors eq 0",
         "  let pin_figure = {$run_plot}.run_pin_figure",
         "  destroy $run_plot",
         "",
@@ -414,11 +457,14 @@ def control(search_list):
         "    let role = source_role[search * source_count + source]",
         "    if role > 0",
         "      if passed[source] > 0",
-        "        let high[source] = trial[source]",
+        "        let closest[source] = trial[source]",
         "        let figure[source] = pin_figure[source]",
+        "        if step > 0",
+        "          let high[source] = trial[source]",
+        "        end",
         "      else",
         "        if step = 0",
-        f'          echo "Error: search $&search fails at the relaxed end, {RANGE_HIGH_NS:g} ns, on source $&source"',
+        f'          echo "Error: search $&search fails at the relaxed end, {RELAXED_NS:g} ns, on source $&source"',
         "          quit 1",
         "        end",
         "        let low[source] = trial[source]",
@@ -445,7 +491,7 @@ def control(search_list):
         "    end",
         "  end",
         "  if role > 0",
-        "    let offset = high[source]",
+        "    let offset = closest[source]",
         "    let pin_ns = figure[source]",
         '    echo "input_timing: search $&search, source $&source, offset $&offset ns, $&pin_ns ns at the pin"',
         "  end",

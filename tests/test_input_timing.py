@@ -131,6 +131,11 @@ def test_tables_have_one_entry_for_each_source_and_node():
     for name in ("node_before", "node_after", "node_owner"):
         assert len(compose(control, name)) == len(searches) * len(NODES)
     assert compose(control, "search_sense") == [int(search.expected()[2]) for search in searches]
+    assert compose(control, "search_runs") == [search.bisections + 1 for search in searches]
+    for name in ("window_low", "window_high"):
+        entries = re.search(rf"(?m)^compose {name} values (.*)$", control)[1].split()
+        assert len(entries) == len(searches) * len(SOURCES)
+        assert all(re.fullmatch(r"\(-[\d.]+\)|[\d.]+", entry) for entry in entries), entries
     owners = compose(control, "node_owner")
     assert owners[NODES.index("a_r2")] == SOURCES.index("a2")
     assert owners[NODES.index("pre_b")] == input_timing.SHARED
@@ -142,7 +147,7 @@ def test_deck_uses_the_shared_netlists_and_loops():
         assert f".include {path}" in text
     control = control_of(text)
     assert f"while search < {len(input_timing.searches())}" in control
-    assert f"while step < {input_timing.BISECTIONS + 1}" in control
+    assert "while step < search_runs[search]" in control
     assert "foreach name $nodes" in control
     assert not re.search(r"v\((a_r|d_r)\d+\)", control)
     assert "print setup_ns hold_ns" in control
