@@ -64,6 +64,21 @@ signoff reports every whole-macro row as "met on the schematic" because the cont
 
 In the bitline testbench at ss, 1.08 V and -40 C (run D10), the StrongARM decides 0.31 ns after SAE rises and precharge turns back on 0.76 ns after it. In the overshoot testbench at ff, 1.32 V and -40 C (run D14, waveforms written and read for every bitline, SAE, PRE_B and both wordlines), the bitlines rise at most 35.7 mV above VDD between the rising edge and the wordline's rise, and 46.7 mV when the sense amplifiers reset under precharge, down from 105.5 mV before their reset PMOS were made weak (run D13, design failure 2.7). The largest excursion anywhere in that run is 67.5 mV, at the wordline's rise in the first write after idle, a window that neither own row judges. The discharged bitline of a read dips to -145 mV for about 0.3 ns when SAE rises and precharge turns back on, well short of the forward bias at which the access devices' junctions would conduct. The undriven bitline of a write sits about 0.27 V below VDD while the wordline is open.
 
+The input_setup and input_hold rows come from the input timing testbench, which clocks the whole macro (extracted array) twice from reset and moves the inputs under test towards the second rising edge. A trial fails when a register or phase output has the wrong level 4.6 ns after the edge, changes where it should not, or crosses more than 1.1 times later than with the input 1.0 ns from the edge, and when SAE misses the pulse of a read or pulses on another access. Each search runs its inputs at 1.0 ns first and then bisects a window below it, 0 to 0.8 ns for setup and -0.1 to 0.7 ns for hold. The address and data search takes three bisections (0.1 ns), the CE and WE setup searches take two (0.2 ns), and the CE and WE hold searches take one, a single trial at 0.3 ns. A figure is the time between the VDD/2 crossings of the input and of CLK at their pins on the closest passing trial, so it lies at or above the input's true edge. The table gives the figures of runs D23 (ss, -40 C) and D24 (ff, -40 C), and of run D22, a search in 0.094 ns steps from -0.5 to 1.0 ns at ss and -40 C, for comparison (ns).
+
+| Input | Setup D22 | Setup D23 | Setup D24 | Hold D22 | Hold D23 | Hold D24 |
+|---|---|---|---|---|---|---|
+| A | 0.295 | 0.245 | 0.146 | 0.018 | 0.055 | 0.054 |
+| D | -0.080 | 0.144 | 0.146 | 0.299 | 0.356 | 0.154 |
+| WE | 0.479 | 0.441 | 0.241 | -0.072 | 0.259 | 0.259 |
+| CE | 0.478 | 0.440 | 0.240 | -0.071 | 0.260 | 0.260 |
+
+For every source, the interval between the closest passing trial and the failing trial below it in D23 overlaps that of D22, so where D23 gives the smaller figure its grid has a passing trial closer to the same edge. The D setup and the CE and WE hold of D23 and D24 are those of the lowest trial of their windows. The datasheet states 1.0 ns of setup and 0.75 ns of hold for every input, 0.56 ns and 0.39 ns above the worst figures of these runs, both at ss. The other corners and 85 C were not run outside CI.
+
+The waveforms of the two worst searches at ss and -40 C were written and read (run D25). WE reaches the controller's data clock gate through an AND gate and a transparent-low latch, which together take about 0.47 ns at this corner. With WE 0.44 ns ahead of CLK the latch output rises 0.03 ns after CLK, the data clock 0.35 ns after it instead of 0.31 ns, and the data registers cross 0.67 ns after CLK instead of 0.63 ns, 7 % late. With WE 0.39 ns ahead they cross 0.72 ns after CLK, 15 % late, and the trial fails. The data hold is set by the same gated clock, which rises 0.30 ns after CLK. A data input that falls 0.31 ns after CLK is still captured, and one that falls 0.26 ns after it is not, so the register keeps its old value. Both edges come from the circuit and not from the measurement: the crossings move steadily with the trial, and the data register misses outright at the hold edge.
+
+March C- on transistors is kept out of CI and run by `make march` at tt. The run on commit c175759 (run D26) was stopped after 45 minutes of wall time on one core without a result, so March C- has no recorded run yet.
+
 Every item still open is listed in `signoff/pending`, which CI prints.
 
 ## 3 Read energy by block
@@ -124,11 +139,13 @@ make test
 
 In run C the five pattern runs at tt, ss, ff, sf and fs started together and took 16 to 18 minutes of wall time each (07:32 to 07:49 to 07:51), and the run at 0.9 V, which started when a core came free, took 13 minutes. Each ran on one core while eight simulations ran together, so its wall time is close to its CPU time. With the extracted array and the former 0.1 ns step limit, the run at tt had taken 23 minutes (run D6). The step limit is now 0.3 ns, which took 14 % off a bitline run and changed its split by 1 ps against 0.1 ns, both 24 ps from a run with a 10 ps step at reltol 1e-4 (run D8). The run limit is 30 minutes, 1.5 times the slowest run at 20 minutes.
 
+The input timing testbench makes 24 runs of the whole macro, of about 37 s each. A search with the same rows in 45 runs (run D22) took 29 minutes of wall time at ss and -40 C, and the committed search took 14 min 53 s (run D23) there and 14 min 49 s at ff (run D24), each on one core while five or six other simulations ran on the machine. The bench's run limit is 30 minutes.
+
 Run C took 2092 s (35 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 1797 s and the planted sense fault 265 s. Run B had taken 2501 s, with 2093 s for the rows and 378 s for the fault. The saving comes from the sense testbench, whose offset searches now limit their steps to 7.5 ps instead of 5 ps, a quarter less CPU time a sample, with no offset moved by more than 0.08 mV over 30 samples at fs and ss (run D21). On a pattern deck cut to 205 ns, 88 % of the CPU time is device evaluation at about 4.5 Newton iterations a time point, and no solver option saved time without moving the wordline timing by 60 ps or more (run D20), so the pattern options stand. This is still more than 30 minutes, because the sixth pattern run starts only after one of the first five finishes, in signoff's run order, and it stands in the pending list.
 
 ## 8 Runs
 
-Every figure above names the run that made it. Runs D and M are `signoff sim` runs of one bench, made on 2026-12-25 while commit f142244 was built, in the state named.
+Every figure above names the run that made it. Runs D and M are `signoff sim` runs of one bench, made on 2026-12-25 while commit f142244 was built, in the state named. Runs D22 to D26 were made on 2026-12-25 on the commits named.
 
 | Run | Command | State |
 |---|---|---|
@@ -157,6 +174,11 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | D21 | `signoff sim signoff/flebit.toml sense --corner fs,ss --samples 30 -j 2` with 5, 7.5, 10 and 20 ps search steps | commit 945e99c |
 | M5 | `signoff sim signoff/flebit.toml sense --corner fs --samples 300 -j 5` | commit 3ea9c47 |
 | M6 | `signoff sim signoff/flebit.toml sense --corner tt,ss,ff,sf --samples 300 -j 7` | commit 3ea9c47 |
+| D22 | `signoff sim signoff/flebit.toml input_timing --corner ss --at temp=-40 -j 1` | commit c175759 with each node held to its own crossing, four bisections from -0.5 to 1.0 ns |
+| D23 | `signoff sim signoff/flebit.toml input_timing --corner ss --at temp=-40 -j 1` | commit ede9f24 |
+| D24 | `signoff sim signoff/flebit.toml input_timing --corner ff --at temp=-40 -j 1` | commit ede9f24 |
+| D25 | input timing deck of D23, rerun by ngspice with the WE setup rise search and the address and data search at offsets of 1.0, 0.4, 0.35 and 0.3 ns, waveforms written and read | commit ede9f24 |
+| D26 | `make march` (`signoff sim scripts/march.toml march --corner tt -j 1`), stopped after 45 minutes | commit c175759 |
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
