@@ -73,7 +73,7 @@ The input_setup and input_hold rows come from the input timing testbench, which 
 | WE | 0.479 | 0.441 | 0.241 | -0.072 | 0.259 | 0.259 |
 | CE | 0.478 | 0.440 | 0.240 | -0.071 | 0.260 | 0.260 |
 
-For every source, the interval between the closest passing trial and the failing trial below it in D23 overlaps that of D22, so where D23 gives the smaller figure its grid has a passing trial closer to the same edge. The D setup and the CE and WE hold of D23 and D24 are those of the lowest trial of their windows. The datasheet states 1.0 ns of setup and 0.75 ns of hold for every input, 0.56 ns and 0.39 ns above the worst figures of these runs, both at ss. The other corners and 85 C were not run outside CI.
+For every source, the interval between the closest passing trial and the failing trial below it in D23 overlaps that of D22, so where D23 gives the smaller figure its grid has a passing trial closer to the same edge. The D setup and the CE and WE hold of D23 and D24 are those of the lowest trial of their windows. Runs D27 (ss, 85 C) and D28 (sf, -40 C) gave the same worst setup, 0.441 ns for WE, and worst holds of 0.355 ns and 0.260 ns. The datasheet states 1.0 ns of setup and 0.75 ns of hold for every input, 0.56 ns and 0.39 ns above the worst figures of these runs, both at ss. Outside CI, tt, fs, ff at 85 C and sf at 85 C were not run.
 
 The waveforms of the two worst searches at ss and -40 C were written and read (run D25). WE reaches the controller's data clock gate through an AND gate and a transparent-low latch, which together take about 0.47 ns at this corner. With WE 0.44 ns ahead of CLK the latch output rises 0.03 ns after CLK, the data clock 0.35 ns after it instead of 0.31 ns, and the data registers cross 0.67 ns after CLK instead of 0.63 ns, 7 % late. With WE 0.39 ns ahead they cross 0.72 ns after CLK, 15 % late, and the trial fails. The data hold is set by the same gated clock, which rises 0.30 ns after CLK. A data input that falls 0.31 ns after CLK is still captured, and one that falls 0.26 ns after it is not, so the register keeps its old value. Both edges come from the circuit and not from the measurement: the crossings move steadily with the trial, and the data register misses outright at the hold edge.
 
@@ -139,13 +139,13 @@ make test
 
 In run C the five pattern runs at tt, ss, ff, sf and fs started together and took 16 to 18 minutes of wall time each (07:32 to 07:49 to 07:51), and the run at 0.9 V, which started when a core came free, took 13 minutes. Each ran on one core while eight simulations ran together, so its wall time is close to its CPU time. With the extracted array and the former 0.1 ns step limit, the run at tt had taken 23 minutes (run D6). The step limit is now 0.3 ns, which took 14 % off a bitline run and changed its split by 1 ps against 0.1 ns, both 24 ps from a run with a 10 ps step at reltol 1e-4 (run D8). The run limit is 30 minutes, 1.5 times the slowest run at 20 minutes.
 
-The input timing testbench makes 24 runs of the whole macro, of about 37 s each. A search with the same rows in 45 runs (run D22) took 29 minutes of wall time at ss and -40 C, and the committed search took 14 min 53 s (run D23) there and 14 min 49 s at ff (run D24), each on one core while five or six other simulations ran on the machine. The bench's run limit is 30 minutes.
+The input timing testbench makes 24 runs of the whole macro, of about 37 s each. A search with the same rows in 45 runs (run D22) took 29 minutes of wall time at ss and -40 C, and the committed search took 14 min 53 s (run D23) there and 14 min 49 s at ff (run D24), each on one core while five or six other simulations ran on the machine, and 11 min 15 s and 12 min 25 s in runs D27 and D28. The bench's run limit is 30 minutes.
 
 Run C took 2092 s (35 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 1797 s and the planted sense fault 265 s. Run B had taken 2501 s, with 2093 s for the rows and 378 s for the fault. The saving comes from the sense testbench, whose offset searches now limit their steps to 7.5 ps instead of 5 ps, a quarter less CPU time a sample, with no offset moved by more than 0.08 mV over 30 samples at fs and ss (run D21). On a pattern deck cut to 205 ns, 88 % of the CPU time is device evaluation at about 4.5 Newton iterations a time point, and no solver option saved time without moving the wordline timing by 60 ps or more (run D20), so the pattern options stand. This is still more than 30 minutes, because the sixth pattern run starts only after one of the first five finishes, in signoff's run order, and it stands in the pending list.
 
 ## 8 Runs
 
-Every figure above names the run that made it. Runs D and M are `signoff sim` runs of one bench, made on 2026-12-25 while commit f142244 was built, in the state named. Runs D22 to D26 were made on 2026-12-25 on the commits named.
+Every figure above names the run that made it. Runs D and M are `signoff sim` runs of one bench, made on 2026-12-25 while commit f142244 was built, in the state named. Runs D22 to D28 were made on 2026-12-25 on the commits named.
 
 | Run | Command | State |
 |---|---|---|
@@ -178,6 +178,8 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | D23 | `signoff sim signoff/flebit.toml input_timing --corner ss --at temp=-40 -j 1` | commit ede9f24 |
 | D24 | `signoff sim signoff/flebit.toml input_timing --corner ff --at temp=-40 -j 1` | commit ede9f24 |
 | D25 | input timing deck of D23, rerun by ngspice with the WE setup rise search and the address and data search at offsets of 1.0, 0.4, 0.35 and 0.3 ns, waveforms written and read | commit ede9f24 |
+| D27 | `signoff sim signoff/flebit.toml input_timing --corner ss --at temp=85 -j 1` | commit ce307ad |
+| D28 | `signoff sim signoff/flebit.toml input_timing --corner sf --at temp=-40 -j 1` | commit ce307ad |
 | D26 | `make march` (`signoff sim scripts/march.toml march --corner tt -j 1`), stopped after 45 minutes | commit c175759 |
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
