@@ -178,9 +178,9 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | D23 | `signoff sim signoff/flebit.toml input_timing --corner ss --at temp=-40 -j 1` | commit ede9f24 |
 | D24 | `signoff sim signoff/flebit.toml input_timing --corner ff --at temp=-40 -j 1` | commit ede9f24 |
 | D25 | input timing deck of D23, rerun by ngspice with the WE setup rise search and the address and data search at offsets of 1.0, 0.4, 0.35 and 0.3 ns, waveforms written and read | commit ede9f24 |
+| D26 | `make march` (`signoff sim scripts/march.toml march --corner tt -j 1`), stopped after 45 minutes | commit c175759 |
 | D27 | `signoff sim signoff/flebit.toml input_timing --corner ss --at temp=85 -j 1` | commit ce307ad |
 | D28 | `signoff sim signoff/flebit.toml input_timing --corner sf --at temp=-40 -j 1` | commit ce307ad |
-| D26 | `make march` (`signoff sim scripts/march.toml march --corner tt -j 1`), stopped after 45 minutes | commit c175759 |
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
