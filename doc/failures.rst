@@ -224,3 +224,19 @@ of sign-off run A in the README where that run covers them.
     windows came out one entry short, with the entries after it shifted. A
     negative entry is now written in brackets, and a test checks the length
     and form of every window table.
+
+4.9 Pattern runs past their limit
+    In run G, the first CI run on the routed controller, the five pattern
+    runs were stopped at their 30-minute limit with no result, where run C had
+    taken 17 minutes at most. Every run limit of the macro's sign-off is now
+    tripled (patience = 3). In run H the same runs took 34 to 36 minutes with
+    eight simulations on eight cores. How much of the increase the routed
+    controller causes was not measured.
+
+4.10 Shmoo points without a result
+    Three pattern runs of the shmoo gave no error count (run E8). At ff and
+    0.9 V ngspice stopped with a time step too small at 115.8 ns, 0.8 ns
+    after the rising edge of the tenth cycle (a write) and before the
+    wordline opened. It was not followed further. At ff and 1.08 V and at ss
+    and 1.32 V the runs passed the 30-minute limit on a machine shared with
+    five other simulations. These points stand as without a result.

@@ -1,0 +1,499 @@
+.. ==============================================================================
+.. datasheet.rst  flebit 16 x 16 SRAM macro datasheet
+.. ==============================================================================
+
+flebit 256-bit SRAM macro
+=========================
+
+1 Description
+-------------
+
+flebit is a synchronous single-port SRAM of 16 words by 16 bits on IHP SG13G2,
+built from sg13_lv devices on one 1.2 V supply. Each access takes one clock
+cycle. The rising edge of CLK registers the inputs, releases precharge and
+opens the selected wordline, and the falling edge fires the sense amplifiers,
+so Q is valid a short time after the falling edge. The array has 16 rows of 6T
+cells and no column multiplexing, so each column has its own precharge, write
+driver and sense amplifier. The controller is built from kit standard cells and
+routed by the kit's stock OpenROAD flow. The cell array and its precharge row
+are drawn, and every figure marked "extracted" was simulated on the array
+netlist extracted from that layout.
+
+Figures are given with the run that made them. Runs are named in section 11,
+and each figure says whether it comes from the transistors (with the array
+extracted or as schematic) or from the real-number model.
+
+2 Pins
+------
+
+The macro has the pins listed below. Every input is registered on the rising
+edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 8 77
+
+   * - Pin
+     - Dir
+     - Function
+   * - CLK
+     - in
+     - Clock, 100 MHz at most, high and low phases of at least 4 ns
+   * - RST_N
+     - in
+     - Asynchronous reset, active low. Clears the control registers and Q.
+   * - CE
+     - in
+     - Access enable. A cycle with CE low is idle.
+   * - WE
+     - in
+     - Write enable, 1 writes D to word A, 0 reads word A to Q
+   * - A[3:0]
+     - in
+     - Word address
+   * - D[15:0]
+     - in
+     - Write data
+   * - Q[15:0]
+     - out
+     - Read data, valid after the falling edge of a read cycle and held until
+       the next read, 10 fF load assumed
+   * - VDD, VSS
+     - power
+     - Supply, 1.08 to 1.32 V
+
+3 Function
+----------
+
+The access in each cycle is set by CE and WE at the rising edge, as the
+following table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - CE
+     - WE
+     - Cycle
+   * - 0
+     - x
+     - Idle. No wordline opens, precharge stays on, Q holds.
+   * - 1
+     - 1
+     - Write. D is written to word A while CLK is high, Q holds.
+   * - 1
+     - 0
+     - Read. Word A is sensed at the falling edge and appears on Q.
+
+Standby is entered by clocking in one idle cycle and then stopping CLK low.
+The idle cycle clears the read state, so the sense enable falls and every
+wordline stays low with precharge on. While RST_N is low, no wordline, write
+enable or sense enable can rise, and Q is held at 0.
+
+A read cycle runs as follows. At the rising edge the controller releases
+precharge and registers A, then raises the wordline enable, so the selected
+wordline opens after the address has reached the row drivers. The cell
+discharges one bitline of each column. At the falling edge the wordline
+closes and the sense enable (SAE) pulses. Each sense amplifier is a
+StrongARM latch followed by a set-reset latch that drives Q. Precharge turns
+back on after the latches have decided, and SAE falls only after that, so the
+reset of the sense amplifiers cannot lift the floating bitlines above the
+supply. A write uses the same window, with the write drivers pulling the
+low-side bitline of every column to VSS while the wordline is open.
+
+4 Operating conditions and corners
+----------------------------------
+
+The macro is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Clock frequency
+     -
+     -
+     - 100 MHz
+
+Every figure is simulated at the process corners in the next table. The cell
+margins run at 1.08 V and at both temperature ends on every corner, and the
+whole-macro ordering rows run at both temperature ends on every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 12 48
+
+   * - Corner
+     - Process
+     - VDD
+     - Temp
+     - Passives
+     - Used for
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typ
+     - nominal figures, energy, model agreement
+   * - ss
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - access time, bitline split
+   * - ff
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+     - races, hold, overshoot
+   * - sf
+     - sf
+     - 1.08 V
+     - -40 C
+     - typ
+     - write margin
+   * - fs
+     - fs
+     - 1.08 V
+     - 85 C
+     - typ
+     - read stability, sense offset
+
+5 Timing
+--------
+
+Every input is sampled by the rising edge of CLK, and Q changes only after the
+falling edge of a read cycle. The timing parameters are given in the table
+below. The transistor figures are the worst over the five corners at both
+temperature ends, with the extracted array and the routed controller with its
+extracted wire loads (run H). The model figures come from the real-number
+model with the parameters that its command bench extracted at tt (run H).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 11 11 22
+
+   * - Symbol
+     - Parameter
+     - Min
+     - Max
+     - Source
+   * - tCYC
+     - Clock period
+     - 10 ns
+     -
+     - pattern rows, every corner
+   * - tCH
+     - CLK high
+     - 4 ns
+     -
+     - clock_shape row, every corner
+   * - tCL
+     - CLK low
+     - 4 ns
+     -
+     - clock_shape row, every corner
+   * - tCQ
+     - Falling CLK to Q valid, 10 fF load
+     -
+     - 1.5 ns
+     - clock_to_q row, every corner
+   * - tS
+     - A, D, WE and CE valid before rising CLK
+     - 1.0 ns
+     -
+     - input_setup row, every corner
+   * - tH
+     - A, D, WE and CE held after rising CLK
+     - 0.75 ns
+     -
+     - input_hold row, every corner
+
+The datasheet limits above hold margin over the simulated figures, which are
+listed in the next table with the condition at which each was worst and the
+limit of its row (run H, extracted array, routed controller).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 30 22
+
+   * - Figure
+     - Worst
+     - Worst at
+     - Row limit
+   * - Falling CLK to Q, slowest bit at 50 %
+     - 1.233 ns
+     - ss, 1.08 V, 85 C (0.750 ns at tt)
+     - 1.5 ns, clock_to_q
+   * - Rising CLK to 100 mV split on row 15
+     - 2.013 ns
+     - ss, 1.08 V, 85 C (1.280 ns at tt)
+     - 3 ns, bitline_split
+   * - Sense decision ahead of precharge
+     - 0.288 ns
+     - ff, 1.32 V, -40 C
+     - at least 0.2 ns, phase_sense_decided
+   * - Input setup (WE; A 0.342, D 0.445, CE 0.629 ns)
+     - 0.641 ns
+     - ss, 1.08 V, 85 C
+     - 0.7 ns, input_setup
+   * - Input hold (CE; WE 0.259 ns, A and D below 0 ns)
+     - 0.272 ns
+     - ff, 1.32 V, 85 C
+     - 0.5 ns, input_hold
+   * - Read errors with CLK 4 ns high and 4 ns low
+     - 0
+     - every corner, both ends
+     - 0, clock_shape
+
+The read access time from the rising edge is tCH plus tCQ, so Q is valid
+6.23 ns after the rising edge at 100 MHz and 50 % duty cycle in the worst
+case (run H). The input search passes the trial closest to each failing edge
+on a grid of 0.1 ns for A and D and 0.2 ns for CE and WE setup, and the
+hold of CE and WE is a single trial with the input changing 0.3 ns after
+the edge, so each figure lies at or above the true edge. Q holds its value from one read to the next, through writes and
+idle cycles.
+
+The clock_shape row runs a clock of 4 ns high and 4 ns low (8 ns period)
+through writes and reads of rows 15 and 14 with the data flipped in between,
+and checks every Q read, at every corner and both temperature ends. How far below 4 ns the macro still works is
+not stated: ``make clock_sweep`` sweeps both phases at ss and ff outside CI,
+and it was not run for this datasheet.
+
+The falling CLK to Q delay at tt agrees with the transistors within
+0.84 % in the model: 0.757 ns against 0.751 ns on the transistors with the
+extracted array (model_agreement row, run H). Access time from the rising edge
+is 5.757 ns in the model and 5.751 ns on the transistors at tt (run H).
+
+6 Power
+-------
+
+The figures below were simulated at tt, 1.2 V and 27 C on the whole macro with
+the extracted array and the routed controller (run H). A read is the read of a
+word whose every bit differs from the previous read, and a write writes the
+inverse of the word last read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Limit
+   * - Read energy per access
+     - 1.834 pJ
+     - 2 pJ (read_energy row)
+   * - Write energy per access
+     - 2.485 pJ
+     - none
+   * - Supply current with CLK stopped low after an idle cycle, whole macro
+     - 0.048 uA
+     - none
+
+Standby leakage of the array and precharge row is worst at ff, 1.32 V and
+85 C, where it is 0.414 uA against a limit of 1 uA (standby_leakage
+row, extracted array, run H). The read energy splits between the blocks as
+follows (run H).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Block
+     - Read energy
+   * - Controller (PRE_B, WL_EN and SAE drivers, registers)
+     - 0.599 pJ
+   * - Decoder and wordlines
+     - 0.068 pJ
+   * - Array and precharge row
+     - 0.426 pJ
+   * - Write drivers
+     - 0.000 pJ
+   * - Sense amplifiers and Q loads
+     - 0.741 pJ
+
+7 Margins
+---------
+
+The cell and sense margins are simulated on the schematics with the kit's
+mismatch models. The read and write margin rows judge the mean less three
+standard deviations of their samples at 1.08 V and both temperature ends on
+every corner, and the offset rows judge the standard deviation at each
+corner's own supply and temperature. The table gives the worst
+corner of each at 30 samples (run H) and at 300 samples (runs M1, M2 and M5,
+made by ``make margins300`` outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 14 24
+
+   * - Margin
+     - Worst corner
+     - 30 samples
+     - 300 samples
+     - Limit
+   * - Read static noise margin, mean - 3 sigma
+     - ff, 1.08 V, 85 C
+     - 109.5 mV
+     - 104.9 mV
+     - at least 60 mV
+   * - Write margin, mean - 3 sigma
+     - sf, 1.08 V, -40 C
+     - 212.6 mV
+     - 216.8 mV
+     - at least 120 mV
+   * - Sense offset, sigma
+     - fs, 1.08 V, 85 C
+     - 11.85 mV
+     - 11.08 mV
+     - at most 15 mV
+   * - Sense offset after Q = 1, sigma
+     - fs, 1.08 V, 85 C
+     - 11.92 mV
+     - 11.11 mV
+     - at most 15 mV
+
+The nominal cell has a read static noise margin of 158.7 mV at fs, 1.08 V and
+85 C, and its worst sample of 30 there has 123.3 mV (run E7, section 10). The
+sense amplifier's offset without mismatch is -1.08 mV at tt (model_sense_offset
+row, run H).
+
+8 Area
+------
+
+The array is drawn, and the controller is placed and routed by the kit's
+stock OpenROAD flow (run F2). Their sizes are given below. The decoder, write
+drivers and sense amplifiers have schematics but no layout yet, so the macro's
+total area is not given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Size
+     - Area
+   * - Bitcell
+     - 3.28 x 1.50 um
+     - 4.92 um2
+   * - Array with two tap rows and the precharge row
+     - 53.1 x 29.4 um
+     - 1561.1 um2
+   * - Controller core, 84 cells at 44 % utilisation (routed die of the
+       stock flow 101.3 x 101.3 um)
+     - 65.0 x 65.0 um
+     - 4226 um2
+
+9 Figures not met
+-----------------
+
+Every row of the specification and every own row was met in run H, and
+the two stretch rows as well. Two aims of the project stand open in the
+pending list, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Item
+     - Figure
+     - Aim and reason
+   * - read_energy_aim
+     - 1.834 pJ per read at tt (run H)
+     - About 1.6 pJ, kept for margin under the 2 pJ limit. What is left
+       needs another sense circuit or a replica-timed wordline.
+   * - ci_wall_time
+     - 140 minutes of CI wall time (run H)
+     - 30 minutes. The pattern runs alone take 34 to 36 minutes on the CI
+       machine, and the input timing runs about 20.
+
+10 Curves
+---------
+
+The curves below are drawn by ``scripts/datasheet_plots.py`` from the runs
+named under each.
+
+.. figure:: butterfly.png
+
+   Read butterfly curves at fs, 1.08 V and 85 C, the corner of the smallest
+   read margin at 30 samples. Nominal cell (158.7 mV) and the worst of 30
+   mismatch samples (123.3 mV, sample 24), schematic, run E7.
+
+.. figure:: bitline_ss.png
+
+   One read of row 15 at ss, 1.08 V and 85 C, with the extracted array and
+   the routed controller, run E9. The wordline opens 1.9 ns after CLK rises,
+   once the address has reached the row drivers, and BLB0 is discharged
+   before the falling edge. When SAE rises, the input pair of the sense
+   amplifier kicks the floating bitlines down, BL0 by 0.23 V and BLB0 to
+   -0.1 V, after the decision has been made. Precharge turns back on before
+   SAE falls, and Q0 rises 1.23 ns after the falling edge.
+
+.. figure:: shmoo.png
+
+   Pattern errors against supply at the five corners, whole macro with the
+   extracted array. The points at each corner's own supply and at tt and
+   0.9 V come from run H, with the routed controller. The other points come
+   from run E8, with the synthesised controller. Grey points gave no error
+   count: at ff and 0.9 V ngspice stopped with a time step too small, and
+   at ff and 1.08 V and at ss and 1.32 V the runs passed their 30-minute
+   limit on a machine shared with five other simulations. The remaining
+   points of the grid were not run.
+
+.. figure:: flebit_array.png
+
+   Drawn array, 53.1 x 29.4 um.
+
+11 Runs
+-------
+
+Each figure above names one of the runs below. Run H is a run of ``.ci/run``
+on a clean clone with an empty HOME. The other runs are ``signoff sim`` runs of
+one bench or target, made on 2026-12-25 and listed with the README's runs, where
+each names its commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Run
+     - Command
+     - State
+   * - H
+     - ``.ci/run`` on a clean clone, empty HOME
+     - commit 447e9da, routed controller, extracted array
+   * - E7
+     - ``signoff sim signoff/flebit.toml snm --corner fs --at temp=85``, with
+       ``--samples 0`` and with ``--samples 30``
+     - commit 5aa3439, bitcell schematic
+   * - E8
+     - ``signoff sim signoff/flebit.toml pattern`` at the supplies of the
+       shmoo, ``-j 1``
+     - commit 5aa3439, synthesised controller
+   * - E9
+     - ``signoff sim signoff/flebit.toml bitline --corner ss --at
+       temp=-40,85``, waveforms written by ``scripts/datasheet_plots.py``
+     - commit d3f7ef4, routed controller
+   * - F2
+     - ``signoff sim signoff/flebit.toml flow``
+     - commit 54dda6c
+   * - M1, M2, M5
+     - ``make margins300`` (read_snm, write_margin and sense_offset rows at
+       300 samples)
+     - bitcell of commit eb1ab60, sense amplifier of commit 3ea9c47
+   * - P5
+     - ``make model-typical``
+     - commit d3f7ef4, routed controller

@@ -2,6 +2,8 @@
 
 flebit is a 256-bit synchronous single-port 6T SRAM macro (16 words of 16 bits) on IHP SG13G2, built for the scratchpad of a low-power microcontroller. It writes and reads in one 10 ns cycle at 100 MHz from 1.08 to 1.32 V and -40 to 85 C, with no trim. Cell margins are signed off as mean minus three sigma of mismatch at 1.08 V on every process corner and at both temperature ends.
 
+The datasheet, `doc/datasheet.rst`, gives the pins, function, timing, power, margins and area of the macro, with the run that made each figure, and its curves.
+
 ## 1 Block diagram
 
 The rising clock edge registers the inputs, releases precharge and opens the selected wordline. The falling edge closes the wordline and fires the sense amplifiers with a short SAE pulse, which ends only after precharge is back on, so that their reset cannot lift the floating bitlines above the supply. There is no column multiplexing, so each of the 16 columns has its own precharge, write driver and sense amplifier.
@@ -28,41 +30,49 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
 
 ## 2 Results
 
-The table gives the specification's rows and the project's own rows as they stood after run C, a run of `.ci/run` on a clean clone of commit b90d3be with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and SIGNOFF OPEN on `signoff/flebit.toml`, 2092 s of wall time on 8 cores). Run B was the same on commit c2c9895, before the weak reset PMOS, the control-loop decks and the 7.5 ps sense search steps. Commit 513ae8f later moved the read and column loops of the bitline and overshoot decks into shared helpers, and both decks printed the same figures as in run C at tt and at ff. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout, with the other blocks as schematics, and are marked "extracted array". The cell, sense, write-driver and controller rows simulate schematics alone.
+The table gives the specification's rows and the project's own rows as they stood after run H, a run of `.ci/run` on a clean clone of commit 447e9da with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and on `signoff/flebit.toml`, 8412 s of wall time on 8 cores). Run C was the same on commit b90d3be, before the routed controller, the model, the flow, the reset test and the input timing testbench. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout and the routed controller with its extracted wire loads, with the other blocks as schematics, and are marked "extracted array". The cell, sense and write-driver rows simulate schematics alone, and the phase rows the routed controller with estimated loads for the blocks it drives.
 
-| Row | Limit | Worst | Where | Status (run C) |
+| Row | Limit | Worst | Where | Status (run H) |
 |---|---|---|---|---|
 | function_typical, pattern errors | 0 bits | 0 | tt | met, extracted array |
 | function_corners, pattern errors | 0 bits | 0 | all five corners | met, extracted array |
-| bitline_split, 100 mV split on row 15 | at most 3 ns | 1.93 ns | ss, 1.08 V, 85 C | met, extracted array |
+| bitline_split, 100 mV split on row 15 | at most 3 ns | 2.01 ns | ss, 1.08 V, 85 C | met, extracted array |
 | sense_offset, sigma of 30 samples | at most 15 mV | 11.8 mV | fs | met, schematic |
 | read_snm, mean - 3 sigma of 30 samples | at least 60 mV | 109.5 mV | ff, 1.08 V, 85 C | met, schematic |
 | write_margin, mean - 3 sigma of 30 samples | at least 120 mV | 212.6 mV | sf, 1.08 V, -40 C | met, schematic |
 | standby_leakage, array and precharge row | at most 1 uA | 0.414 uA | ff, 1.32 V, 85 C | met, extracted array |
-| read_energy, whole macro per read | at most 2 pJ | 1.793 pJ | tt | met, extracted array |
-| model_agreement | at most 15 % | 0.55 % | tt | met in run P1 (section 10), extracted array |
-| logic_bench | 0 | 0 | tt | met in run P2 (section 10) |
-| logic_reset | 0 | not measured | | pending, not built yet |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 0.079 ns, 0.058 ns, 0 | slow and fast Liberty | met in runs F1 and F2, not yet in a CI run |
+| read_energy, whole macro per read | at most 2 pJ | 1.834 pJ | tt | met, extracted array |
+| model_agreement, falling CLK to Q, model against transistors | at most 15 % | 0.84 % | tt | met, extracted array |
+| logic_bench, failed checks of the testbench around the model | 0 | 0 of 128 | tt | met, model |
+| logic_reset, controller outputs unknown after reset | 0 | 0 | RTL and synthesised netlist | met, Icarus |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.079 ns, 0.058 ns | slow and fast Liberty, 5 % derate | met, routed controller |
+| flow_violations, detailed route | 0 | 0 | | met, routed controller |
 | function_low_voltage (stretch) | 0 bits | 0 | tt, 0.9 V | met, extracted array |
-| bitline_split_typical (stretch) | at most 2 ns | 1.22 ns | tt | met, extracted array |
+| bitline_split_typical (stretch) | at most 2 ns | 1.28 ns | tt | met, extracted array |
 | bitline_restore (own), precharge residue at a read edge | at most 10 mV | 0.0004 mV | ss, 1.08 V, 85 C | met, extracted array |
-| bitline_overshoot (own), bitlines above VDD before the wordline opens | at most 100 mV | 35.7 mV | ff, -40 C | met, extracted array |
-| sense_reset_kick (own), bitlines above VDD from the falling edge to the next rising edge | at most 100 mV | 46.7 mV | ff, -40 C | met, extracted array |
+| bitline_overshoot (own), bitlines above VDD before the wordline opens | at most 100 mV | 35.4 mV | ff, -40 C | met, extracted array |
+| sense_reset_kick (own), bitlines above VDD from the falling edge to the next rising edge | at most 100 mV | 46.9 mV | ff, -40 C | met, extracted array |
+| clock_to_q (own), falling CLK to the slowest Q at 50 % | at most 1.5 ns | 1.233 ns | ss, 1.08 V, 85 C | met, extracted array |
+| phase_sense_decided (own), StrongARM decided before precharge turns on | at least 0.2 ns | 0.288 ns | ff, -40 C | met, extracted array |
+| clock_shape (own), read errors with CLK 4 ns high and 4 ns low | 0 bits | 0 | all corners, both ends | met, extracted array |
+| input_setup (own), A, D, WE and CE | at most 0.7 ns | 0.641 ns (WE) | ss, 85 C | met, extracted array |
+| input_hold (own), A, D, WE and CE | at most 0.5 ns | 0.272 ns (CE) | ff, 85 C | met, extracted array |
 | sense_offset_q1 (own), sigma after a Q = 1 decision | at most 15 mV | 11.9 mV | fs | met, schematic |
 | write_driver_flips (own), missed writes of a mismatched cell | 0 | 0 | sf and ss, 1.08 V, both ends, 30 samples | met, schematic |
-| phase_precharge_off (own) | at least 0.2 ns | 0.49 ns | ff, -40 C | met, controller only |
-| phase_address (own) | at least 0.2 ns | 0.23 ns | ff, -40 C | met, controller only |
-| phase_wordline_off (own) | at least 0.2 ns | 0.43 ns | ff, -40 C | met, controller only |
-| phase_sense_reset (own), precharge on before SAE falls | at least 0.1 ns | 0.22 ns | ff, -40 C | met, controller only |
-| phase_sense_settled (own), SAE low before the next rising edge | at least 0.2 ns | 3.04 ns | ss, 85 C | met, controller only |
-| phase_sae_on_write, phase_write_on_read, phase_reset, phase_idle, phase_registers (own) | 0 | 0 | all corners, both ends | met, controller only |
-| flow_phase_chain (own), phase gates and delay cells changed by the flow | 0 | 0 | | met in runs F1 and F2, not yet in a CI run |
+| model_sense_offset (own), offset without mismatch | within 10 mV | -1.08 mV | tt (-0.86 mV at fs) | met, schematic |
+| phase_precharge_off (own) | at least 0.2 ns | 0.51 ns | ff, -40 C | met, routed controller |
+| phase_address (own) | at least 0.2 ns | 0.24 ns | ff, -40 C | met, routed controller |
+| phase_wordline_off (own) | at least 0.2 ns | 0.43 ns | ff, -40 C | met, routed controller |
+| phase_sense_reset (own), precharge on before SAE falls | at least 0.1 ns | 0.22 ns | ff, -40 C | met, routed controller |
+| phase_sense_settled (own), SAE low before the next rising edge | at least 0.2 ns | 3.00 ns | ss, 85 C | met, routed controller |
+| phase_sae_on_write, phase_write_on_read, phase_reset, phase_idle, phase_registers (own) | 0 | 0 | all corners, both ends | met, routed controller |
+| reset_values (own), outputs at the wrong level in and after reset | 0 | 0 | RTL and synthesised netlist | met, Icarus |
+| flow_phase_chain (own), phase gates and delay cells changed by the flow | 0 | 0 | | met, routed controller |
 | array_standby_leakage (array configuration) | at most 1 uA | 0.414 uA | ff, 1.32 V, 85 C | met, extracted |
 | latchup_tie_distance (own, array configuration), LU.b | at most 20 um | 12.5 um | drawn array | met |
 | wide_metal_spacing (own, array configuration) | 0 places | 0 | drawn array | met |
 
-signoff reports every whole-macro row as "met on the schematic" because the controller, decoder, write drivers and sense amplifiers have no layout. The planted faults were caught in run C: the dropped substrate-tie contacts of `tests/faults/layout_dropped_tie.patch` fail LVS, and the narrowed sense input pair of `tests/faults/sense_narrow_input.patch` fails sense_offset (20.4 to 23.0 mV sigma at the five corners in a patched copy). The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.054 uA at tt in run C.
+signoff reports every whole-macro row as "met on the schematic" because the decoder, write drivers and sense amplifiers have no layout. The four planted faults, each a patch applied to a copy, were run in run H: the dropped substrate-tie contacts of `tests/faults/layout_dropped_tie.patch` (LVS), the narrowed sense input pair of `tests/faults/sense_narrow_input.patch` (sense_offset), the sense latch NMOS left at 0.13 um of `tests/faults/sense_latch_length.patch` (model_sense_offset) and the data register without its reset of `tests/faults/ctrl_data_no_reset.patch` (logic_reset). Each was caught: LVS failed on the array, sense_offset rose to 20.4 to 23.0 mV sigma at the five corners, the latch offset reached -89.3 mV at tt and -91.6 mV at fs, and 16 controller outputs were unknown after reset (2030 s for the three faults of the macro). The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.048 uA at tt in run H, and the energy of a write, 2.485 pJ.
 
 In the bitline testbench at ss, 1.08 V and -40 C (run D10), the StrongARM decides 0.31 ns after SAE rises and precharge turns back on 0.76 ns after it. In the overshoot testbench at ff, 1.32 V and -40 C (run D14, waveforms written and read for every bitline, SAE, PRE_B and both wordlines), the bitlines rise at most 35.7 mV above VDD between the rising edge and the wordline's rise, and 46.7 mV when the sense amplifiers reset under precharge, down from 105.5 mV before their reset PMOS were made weak (run D13, design failure 2.7). The largest excursion anywhere in that run is 67.5 mV, at the wordline's rise in the first write after idle, a window that neither own row judges. The discharged bitline of a read dips to -145 mV for about 0.3 ns when SAE rises and precharge turns back on, well short of the forward bias at which the access devices' junctions would conduct. The undriven bitline of a write sits about 0.27 V below VDD while the wordline is open.
 
@@ -79,7 +89,7 @@ For every source, the interval between the closest passing trial and the failing
 
 The waveforms of the two worst searches at ss and -40 C were written and read (run D25). WE reaches the controller's data clock gate through an AND gate and a transparent-low latch, which together take about 0.47 ns at this corner. With WE 0.44 ns ahead of CLK the latch output rises 0.03 ns after CLK, the data clock 0.35 ns after it instead of 0.31 ns, and the data registers cross 0.67 ns after CLK instead of 0.63 ns, 7 % late. With WE 0.39 ns ahead they cross 0.72 ns after CLK, 15 % late, and the trial fails. The data hold is set by the same gated clock, which rises 0.30 ns after CLK. A data input that falls 0.31 ns after CLK is still captured, and one that falls 0.26 ns after it is not, so the register keeps its old value. Both edges come from the circuit and not from the measurement: the crossings move steadily with the trial, and the data register misses outright at the hold edge.
 
-March C- on transistors is kept out of CI and run by `make march` at tt. The run on commit c175759 (run D26) was stopped after 45 minutes of wall time on one core without a result, so March C- has no recorded run yet.
+March C- on transistors is kept out of CI and run by `make march` at tt: with all-0 and all-1 words it writes and reads every word of the whole macro with the extracted array and the routed controller, and counts the wrong bits of every read and of every cell at the end. The run on commit 447e9da (run D29) gave 0 errors in 60 minutes of wall time on one core, while CI ran on the other cores. An earlier run on commit c175759 (run D26) was stopped after 45 minutes without a result.
 
 Every item still open is listed in `signoff/pending`, which CI prints.
 
@@ -87,16 +97,16 @@ Every item still open is listed in `signoff/pending`, which CI prints.
 
 Each whole-macro testbench feeds the controller, the decoder with its wordline drivers, the array with its precharge row, the write drivers and the sense amplifiers (with their Q loads) from supply sources of their own, and the energy testbench prints the read energy drawn from each. The table gives the split at tt on the extracted array.
 
-| Branch | Run D4 (pJ) | Run D7 (pJ) | Run B (pJ) | Run D17 (pJ) |
-|---|---|---|---|---|
-| Controller (PRE_B, WL_EN and SAE drivers) | 0.570 | 0.563 | 0.563 | 0.554 |
-| Decoder and wordlines | 0.068 | 0.068 | 0.068 | 0.068 |
-| Array and precharge | 0.440 | 0.431 | 0.431 | 0.427 |
-| Write drivers | 0.000 | 0.000 | 0.000 | 0.000 |
-| Sense amplifiers and Q loads | 0.844 | 0.748 | 0.748 | 0.744 |
-| Read, total | 1.921 | 1.810 | 1.810 | 1.793 |
+| Branch | Run D4 (pJ) | Run D7 (pJ) | Run B (pJ) | Run D17 (pJ) | Run H (pJ) |
+|---|---|---|---|---|---|
+| Controller (PRE_B, WL_EN and SAE drivers) | 0.570 | 0.563 | 0.563 | 0.554 | 0.599 |
+| Decoder and wordlines | 0.068 | 0.068 | 0.068 | 0.068 | 0.068 |
+| Array and precharge | 0.440 | 0.431 | 0.431 | 0.427 | 0.426 |
+| Write drivers | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| Sense amplifiers and Q loads | 0.844 | 0.748 | 0.748 | 0.744 | 0.741 |
+| Read, total | 1.921 | 1.810 | 1.810 | 1.793 | 1.834 |
 
-Run D4 has the sense amplifier of the first landing and run D7 the resized one, both with the pulsed SAE. Run D17 has the weak reset PMOS of design failure 2.7, and run C gave the same figures. The sense path and the controller, which drives PRE_B and SAE, take two thirds of a read. The bitlines swing rail to rail within 0.75 ns of the wordline's rise at tt and the wordline stays open until the falling edge, which costs the array branch about 0.43 pJ. The aim of about 1.6 pJ was not reached. Three changes were tried for it: the resized sense amplifier (kept, design failure 2.6), a wordline pulse of four delay cells (2.024 pJ, run D18, design failure 3.4) and an input pair at 3 um (1.717 pJ with 14.4 mV of offset sigma at fs, run D19, design failure 2.6).
+Run D4 has the sense amplifier of the first landing and run D7 the resized one, both with the pulsed SAE. Run D17 has the weak reset PMOS of design failure 2.7, and run C gave the same figures. Run H has the routed controller, whose input and output buffers and wire loads add 0.045 pJ to the controller's share. The sense path and the controller, which drives PRE_B and SAE, take two thirds of a read. The bitlines swing rail to rail within 0.75 ns of the wordline's rise at tt and the wordline stays open until the falling edge, which costs the array branch about 0.43 pJ. The aim of about 1.6 pJ was not reached. Three changes were tried for it: the resized sense amplifier (kept, design failure 2.6), a wordline pulse of four delay cells (2.024 pJ, run D18, design failure 3.4) and an input pair at 3 um (1.717 pJ with 14.4 mV of offset sigma at fs, run D19, design failure 2.6).
 
 ## 4 Margins at 300 samples
 
@@ -155,7 +165,7 @@ The phase testbench was run at tt on a copy of its deck that includes the routed
 | phase_sense_reset | at least 0.1 ns | 0.288 ns | 0.287 ns | 0.359 ns | 0.358 ns |
 | phase_sense_settled | at least 0.2 ns | 3.832 ns | 3.805 ns | 3.598 ns | 3.570 ns |
 
-At ff and -40 C, where the controller-only rows of run C have their smallest margins, the routed netlist gave 0.506 ns for phase_precharge_off, 0.241 ns for phase_address, 0.431 ns for phase_wordline_off and 0.222 ns for phase_sense_reset, with every count row at 0 (run F5). In sign-off these rows still simulate the synthesised netlist, and the routed_controller item of `signoff/pending` stays open until every testbench includes the routed one.
+At ff and -40 C, where the controller-only rows of run C have their smallest margins, the routed netlist gave 0.506 ns for phase_precharge_off, 0.241 ns for phase_address, 0.431 ns for phase_wordline_off and 0.222 ns for phase_sense_reset, with every count row at 0 (run F5). Since commit d3f7ef4 every whole-macro testbench, the phase testbench and the model bench include the routed netlist, so the phase rows of section 2 are judged on it at every corner and both temperature ends. With the routed controller, the bitline split at ss and 1.08 V grew from 1.79 to 1.85 ns at -40 C and from 1.93 to 2.01 ns at 85 C, and falling CLK to Q from 1.21 to 1.23 ns at -40 C and from 1.20 to 1.23 ns at 85 C (runs E3, E5 and E9).
 
 ## 7 Real-number model
 
@@ -225,9 +235,11 @@ The input timing testbench makes 24 runs of the whole macro, of about 37 s each.
 
 Run C took 2092 s (35 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 1797 s and the planted sense fault 265 s. Run B had taken 2501 s, with 2093 s for the rows and 378 s for the fault. The saving comes from the sense testbench, whose offset searches now limit their steps to 7.5 ps instead of 5 ps, a quarter less CPU time a sample, with no offset moved by more than 0.08 mV over 30 samples at fs and ss (run D21). On a pattern deck cut to 205 ns, 88 % of the CPU time is device evaluation at about 4.5 Newton iterations a time point, and no solver option saved time without moving the wordline timing by 60 ps or more (run D20), so the pattern options stand. This is still more than 30 minutes, because the sixth pattern run starts only after one of the first five finishes, in signoff's run order, and it stands in the pending list.
 
+Run G, the first CI run on the routed controller (commit a9b1e92), was stopped after the five pattern runs had passed their 30-minute limit with no result (design failure 4.9). With every run limit tripled, run H took 8412 s (140 minutes) of wall time: the five pattern runs took 34 to 36 minutes, the rows of `signoff/flebit.toml` 6239 s in all, and the input timing runs about 20 minutes each. This is more than the 30 minutes at which the benches must be made cheaper, and it stands in the pending list.
+
 ## 10 Runs
 
-Every figure above names the run that made it. Runs D and M are `signoff sim` runs of one bench, made on 2026-12-25 while commit f142244 was built, in the state named. Runs D22 to D28 were made on 2026-12-25 on the commits named.
+Every figure above names the run that made it. Runs D and M are `signoff sim` runs of one bench, made on 2026-12-25 while commit f142244 was built, in the state named. Runs D22 to D29 were made on 2026-12-25 on the commits named.
 
 | Run | Command | State |
 |---|---|---|
@@ -268,8 +280,19 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | D26 | `make march` (`signoff sim scripts/march.toml march --corner tt -j 1`), stopped after 45 minutes | commit c175759 |
 | D27 | `signoff sim signoff/flebit.toml input_timing --corner ss --at temp=85 -j 1` | commit ce307ad |
 | D28 | `signoff sim signoff/flebit.toml input_timing --corner sf --at temp=-40 -j 1` | commit ce307ad |
+| D29 | `make march` (`signoff sim scripts/march.toml march --corner tt -j 1 --out build/signoff/march`), 15:21 to 16:21 | commit 447e9da, routed controller |
+| E3 | `signoff sim signoff/flebit.toml bitline --corner ss --at temp=-40,85` | commit d41b8b5 with the first cut of the clock_to_q and phase_sense_decided rows, synthesised controller |
+| E4 | `signoff sim signoff/flebit.toml bitline --corner ff --at temp=-40,85` | as E3 |
+| E5 | `signoff sim signoff/flebit.toml bitline --corner ss --at temp=-40` | the bitline deck of commit 5aa3439, synthesised controller |
+| E6 | `signoff sim signoff/flebit.toml clock_shape --corner tt --at temp=-40,85` | commit 5aa3439, synthesised controller |
+| E7 | `signoff sim signoff/flebit.toml snm --corner fs --at temp=85 --samples 0`, and the same with `--samples 30 -j 2` | commit 5aa3439, cell unchanged since commit eb1ab60 |
+| E8 | `signoff sim signoff/flebit.toml pattern --corner ss,sf,fs --at vdd=0.9,1.32 -j 1` and `pattern --corner ff --at vdd=0.9,1.08 -j 1`, stopped during the sf run at 1.32 V | commit 5aa3439, synthesised controller, on a machine shared with five other simulations |
+| E9 | `signoff sim signoff/flebit.toml bitline --corner ss --at temp=-40,85 -j 1`, and the run at 85 C rerun by `scripts/datasheet_plots.py waves` with its waveforms written | commit d3f7ef4, routed controller |
+| E10 | `signoff sim signoff/flebit.toml clock_shape --corner ss,ff --at temp=-40 -j 2` | commit d3f7ef4, routed controller |
+| G | `.ci/run` on a clean clone with an empty HOME, stopped after the pattern runs passed their limit | commit a9b1e92 |
+| H | `.ci/run` on a clean clone with an empty HOME | commit 447e9da |
 
-Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
+Runs E3 to E10 were made on 2026-12-25. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
@@ -281,11 +304,11 @@ The table lists where each part lives.
 |---|---|
 | cells/ | xschem leaf schematics (half cell, precharge, write driver, sense amplifier, predecoder, row driver) |
 | spice/ | SPICE above the leaves: bitcell, array (written by scripts/make_array.py), decoder, top level (written by flebit/top.py) |
-| rtl/, synth/ | controller SystemVerilog and its Yosys script |
+| rtl/, synth/ | controller SystemVerilog and its Yosys script; rtl/model/ holds the real-number model and its typical parameter files (generated by `make model-typical`) |
 | flow/flebit_ctrl/ | settings, constraints and Tcl hooks of the controller's stock OpenROAD flow |
-| scripts/ | array netlist writer, controller netlist writer with the kit's pin order, array layout script, layout pictures, own layout rule script, configuration of the corner crossings |
-| flebit/ | Python package: top level and whole-macro deck generators, flow script and routed netlist writer, butterfly and write-margin extraction, error count |
-| benches/ | ngspice testbenches, some generated by the flebit package |
+| scripts/ | array netlist writer, controller netlist writer with the kit's pin order, array layout script, layout pictures, own layout rule script, datasheet plots, configurations of the corner crossings, clock sweep and March C- runs |
+| flebit/ | Python package: top level and whole-macro deck generators, flow script and routed netlist writer, model bench, reset test, input timing search, butterfly and write-margin extraction, error count |
+| benches/ | ngspice testbenches, some generated by the flebit package, and the SystemVerilog testbenches of the model and the reset test |
 | signoff/ | sign-off configurations of the macro and of the drawn array, locked limits and the pending list |
-| doc/ | design review table, design failures, corner crossings, layout pictures |
+| doc/ | datasheet and its plots, design review table, design failures, corner crossings, layout pictures |
 | tests/ | pytest tests; tests/cases holds inputs written for them and tests/faults the planted faults |
