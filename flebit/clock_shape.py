@@ -18,12 +18,12 @@ the farthest row. Each Q is sampled 0.2 ns before the next rising edge.
 
 import sys
 
-from flebit import stimulus
+from flebit import bitline, stimulus
 from flebit.stimulus import BITS, Access
 
-ROW = 15
-NEIGHBOUR = 14
-DATA = 0xAAAA
+ROW = bitline.ROW
+NEIGHBOUR = bitline.NEIGHBOUR
+DATA = bitline.DATA
 
 # Input changes ahead of each rising edge, inside the shortest period run
 SETUP_NS = 2.0
@@ -45,14 +45,7 @@ OTHER_PHASE_NS = 5.0
 
 
 def sequence():
-    inverse = DATA ^ 0xFFFF
-    return [
-        Access("write", ROW, DATA),
-        Access("write", NEIGHBOUR, inverse),
-        Access("read", ROW),
-        Access("write", ROW, inverse),
-        Access("write", NEIGHBOUR, DATA),
-        Access("read", ROW),
+    return bitline.sequence() + [
         Access("read", NEIGHBOUR),
         Access("idle"),
     ]
@@ -90,19 +83,7 @@ def waves(accesses):
         clock += [(rise(cycle), 1), (fall(cycle), 0)]
     reset = [("0", 0), (rise(0, -SETUP_NS), 1)]
 
-    pins = {"CE": [("0", 0)], "WE": [("0", 0)]}
-    pins.update({f"A{bit}": [("0", 0)] for bit in range(4)})
-    pins.update({f"D{bit}": [("0", 0)] for bit in range(BITS)})
-    for cycle, access in enumerate(accesses):
-        change = rise(cycle, -SETUP_NS)
-        pins["CE"].append((change, int(access.kind != "idle")))
-        pins["WE"].append((change, int(access.kind == "write")))
-        for bit in range(4):
-            pins[f"A{bit}"].append((change, access.address >> bit & 1))
-        if access.kind == "write":
-            for bit in range(BITS):
-                pins[f"D{bit}"].append((change, access.data >> bit & 1))
-
+    pins = stimulus.input_steps(accesses, lambda cycle: rise(cycle, -SETUP_NS), "0")
     result = {"CLK": step_pwl(clock), "RST_N": step_pwl(reset)}
     result.update({pin: step_pwl(points) for pin, points in pins.items()})
     return result

@@ -87,6 +87,23 @@ def _pwl(points):
     return "pwl(" + " ".join(text) + ")"
 
 
+def input_steps(accesses, change_at, start):
+    """(time, level) steps of CE, WE, A and D, each access set at change_at(cycle)."""
+    pins = {"CE": [(start, 0)], "WE": [(start, 0)]}
+    pins.update({f"A{bit}": [(start, 0)] for bit in range(4)})
+    pins.update({f"D{bit}": [(start, 0)] for bit in range(BITS)})
+    for cycle, access in enumerate(accesses):
+        change = change_at(cycle)
+        pins["CE"].append((change, int(access.kind != "idle")))
+        pins["WE"].append((change, int(access.kind == "write")))
+        for bit in range(4):
+            pins[f"A{bit}"].append((change, access.address >> bit & 1))
+        if access.kind == "write":
+            for bit in range(BITS):
+                pins[f"D{bit}"].append((change, access.data >> bit & 1))
+    return pins
+
+
 def input_waveforms(accesses, stop_clock_after=None):
     """Levels of every macro input over the sequence, as PWL texts by pin."""
     cycles = len(accesses)
@@ -97,19 +114,7 @@ def input_waveforms(accesses, stop_clock_after=None):
         clock += [(rise, 1), (rise + PERIOD_NS / 2, 0)]
     reset = [(0.0, 0), (edge_ns(0) - SETUP_NS, 1)]
 
-    pins = {"CE": [(0.0, 0)], "WE": [(0.0, 0)]}
-    pins.update({f"A{bit}": [(0.0, 0)] for bit in range(4)})
-    pins.update({f"D{bit}": [(0.0, 0)] for bit in range(BITS)})
-    for cycle, access in enumerate(accesses):
-        change = edge_ns(cycle) - SETUP_NS
-        pins["CE"].append((change, int(access.kind != "idle")))
-        pins["WE"].append((change, int(access.kind == "write")))
-        for bit in range(4):
-            pins[f"A{bit}"].append((change, access.address >> bit & 1))
-        if access.kind == "write":
-            for bit in range(BITS):
-                pins[f"D{bit}"].append((change, access.data >> bit & 1))
-
+    pins = input_steps(accesses, lambda cycle: edge_ns(cycle) - SETUP_NS, 0.0)
     waves = {"CLK": _pwl(clock), "RST_N": _pwl(reset)}
     waves.update({pin: _pwl(points) for pin, points in pins.items()})
     return waves
