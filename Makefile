@@ -12,7 +12,7 @@ CELLS     := flebit_halfcell flebit_precharge flebit_write_driver \
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 DECKS     := benches/pattern.sp benches/bitline.sp benches/energy.sp benches/leakage.sp \
              benches/overshoot.sp benches/clock_shape.sp benches/clock_sweep.sp \
-             benches/march.sp benches/input_timing.sp
+             benches/march.sp benches/input_timing.sp benches/sense.sp benches/sense_q1.sp
 
 export PDK_ROOT
 export TMPDIR := /tmp
@@ -103,6 +103,9 @@ benches/%.sp: flebit/%.py flebit/stimulus.py flebit/top.py
 benches/clock_sweep.sp: flebit/clock_shape.py flebit/stimulus.py flebit/top.py
 	$(PYTHON) -m flebit.clock_shape sweep $@
 
+benches/sense_q1.sp: flebit/sense.py flebit/stimulus.py flebit/top.py
+	$(PYTHON) -m flebit.sense q1 $@
+
 # ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
@@ -143,6 +146,7 @@ margins300: all
 	signoff sim $(CONFIG) snm --samples 300 --out build/signoff/margins300_snm -j $(JOBS)
 	signoff sim $(CONFIG) write --samples 300 --out build/signoff/margins300_write -j $(JOBS)
 	signoff sim $(CONFIG) sense --samples 300 --out build/signoff/margins300_sense -j $(JOBS)
+	signoff sim $(CONFIG) sense_q1 --samples 300 --out build/signoff/margins300_sense_q1 -j $(JOBS)
 
 # March C- on transistors at typical, kept out of CI for its run time; the
 # result is recorded in the README.
@@ -175,9 +179,9 @@ crossings: all
 	$(CROSSINGS) ctrl_phases overshoot bitline --corner ss_bcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_macro_ss_bcs -j 3 || echo macro_ss_bcs >> $(CROSS_OUT).failed
 	$(CROSSINGS) ctrl_phases overshoot --corner ff_wcs --at temp=-40 --at vdd=1.32 --out $(CROSS_OUT)_macro_ff_wcs -j 3 || echo macro_ff_wcs >> $(CROSS_OUT).failed
 	$(CROSSINGS) bitline --corner ff_wcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_bitline_ff_wcs -j 3 || echo bitline_ff_wcs >> $(CROSS_OUT).failed
-	$(CROSSINGS) sense --corner ff --at temp=85 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ff_hot -j 3 || echo sense_ff_hot >> $(CROSS_OUT).failed
-	$(CROSSINGS) sense --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ss_bcs -j 3 || echo sense_ss_bcs >> $(CROSS_OUT).failed
-	$(CROSSINGS) sense --corner ff_wcs --at temp=-40 --at vdd=1.32 --samples 30 --out $(CROSS_OUT)_sense_ff_wcs -j 3 || echo sense_ff_wcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) sense sense_q1 --corner ff --at temp=85 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ff_hot -j 3 || echo sense_ff_hot >> $(CROSS_OUT).failed
+	$(CROSSINGS) sense sense_q1 --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ss_bcs -j 3 || echo sense_ss_bcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) sense sense_q1 --corner ff_wcs --at temp=-40 --at vdd=1.32 --samples 30 --out $(CROSS_OUT)_sense_ff_wcs -j 3 || echo sense_ff_wcs >> $(CROSS_OUT).failed
 	@if [ -s $(CROSS_OUT).failed ]; then echo "crossings that failed or missed a row:"; cat $(CROSS_OUT).failed; exit 1; fi
 
 # Shortest clock high and low, swept at the slow and fast corners outside CI;

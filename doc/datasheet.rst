@@ -221,6 +221,11 @@ model with the parameters that its command bench extracted at tt (run H).
      - 0.75 ns
      -
      - input_hold row, every corner
+   * - tREC
+     - RST_N high before the first rising CLK
+     - 2.5 ns
+     -
+     - every testbench; 1.0 ns fell short at ss, 85 C (run J8)
 
 The datasheet limits above hold margin over the simulated figures, which are
 listed in the next table with the condition at which each was worst and the
@@ -264,7 +269,11 @@ The read access time from the rising edge is tCH plus tCQ, so Q is valid
 case (run H). The input search passes the trial closest to each failing edge
 on a grid of 0.1 ns for A and D and 0.2 ns for CE and WE setup, and the
 hold of CE and WE is a single trial with the input changing 0.3 ns after
-the edge, so each figure lies at or above the true edge. Q holds its value from one read to the next, through writes and
+the edge, so each figure lies at or above the true edge. Run H searched on
+the whole macro. The input timing testbench now simulates the routed
+controller with the decoder, write drivers, sense amplifiers and precharge
+row that load it, and at ss, 1.08 V and 85 C it passed and failed the same
+trials and gave the same figures within 0.2 ps (run J4). Q holds its value from one read to the next, through writes and
 idle cycles.
 
 The clock_shape row runs a clock of 4 ns high and 4 ns low (8 ns period)
@@ -417,8 +426,9 @@ pending list, which CI prints.
        needs another sense circuit or a replica-timed wordline.
    * - ci_wall_time
      - 140 minutes of CI wall time (run H)
-     - 30 minutes. The pattern runs alone take 34 to 36 minutes on the CI
-       machine, and the input timing runs about 20.
+     - 30 minutes. The pattern runs alone took 34 to 36 minutes in run H.
+       The input timing, phase and sense benches were made cheaper since
+       (README, section 9); no CI run has measured the result yet.
 
 10 Curves
 ---------

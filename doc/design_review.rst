@@ -112,8 +112,9 @@ first was closed once the controller was routed.
        settles.
      - high
      - The controller is routed by the kit's stock OpenROAD flow, and every
-       whole-macro testbench and the phase testbench include the routed
-       netlist with one grounded capacitor a net for its extracted wire load.
+       whole-macro testbench, the phase testbench and the input timing
+       testbench include the routed netlist with one grounded capacitor a
+       net for its extracted wire load.
        The flow builds no clock tree and keeps the phase gates and delay
        cells as synthesised.
      - Phase rows at every corner and both temperature ends, flow_phase_chain
@@ -190,8 +191,8 @@ Runs named D are single-bench ``signoff sim`` runs listed in the README.
      - The offset bench reset the latch to Q = 0 before every decision, so
        the offset after a Q = 1 history was never judged.
      - medium
-     - The offset bench runs its search a second time, each step after a
-       first decision that leaves Q = 1, and prints offset_q1_mv.
+     - A second offset bench, sense_q1, runs the search with each step
+       after a first decision that leaves Q = 1, and prints offset_q1_mv.
      - Own row sense_offset_q1, sigma of 30 samples at tt, ss, ff, sf and fs,
        at most 15 mV.
    * - R14

@@ -240,3 +240,33 @@ of sign-off run A in the README where that run covers them.
     wordline opened. It was not followed further. At ff and 1.08 V and at ss
     and 1.32 V the runs passed the 30-minute limit on a machine shared with
     five other simulations. These points stand as without a result.
+
+4.11 CI stopped at its time limit
+    Run H took 8412 s of wall time, and the CI run of the same work on
+    commit 558c322 was stopped at the CI machine's limit of 7200 s while the
+    planted faults ran. Three benches spent more than their figures need.
+    The input timing testbench simulated the whole macro with the extracted
+    array in each of its 24 runs, although every input is captured inside
+    the controller and every judged node is a controller output; it now
+    simulates the controller with the blocks that load it and lumped
+    bitlines and wordlines, 7 minutes in place of 21 at ss and 85 C, with
+    the same trials passed and failed (run J4). The phase testbench's time
+    step followed its 5 ps print step; it is now limited to 10 ps, which
+    moved no margin by more than 2.7 ps (runs J3 and J5). The planted sense
+    fault ran both offset searches of 150 samples on two cores; the search
+    after a Q = 1 decision is now the sense_q1 bench, so that the fault's
+    run of sense_offset simulates the first search alone (run J6).
+
+4.12 Registers still in reset at the first edge
+    The input timing testbench released RST_N 1.0 ns ahead of the first rising
+    edge, which only sets the registers before the edge under test. With its
+    waveforms written at ss, 1.08 V and 85 C (run J8), the read and write
+    registers stayed at 0 through that edge: the routed controller drives
+    their reset from RST_N through three buffers, which released it about 0.9
+    ns after the pin, too close to the edge for the flip-flops' recovery. A
+    read in the first cycle then gave no SAE pulse and a write no WEN_COL
+    pulse, while the address registers, whose reset comes one or two buffers
+    after the pin, and the data registers, clocked about 0.3 ns after CLK,
+    were set. No search judged that cycle, so no figure showed it. RST_N now
+    rises 2.5 ns ahead of the first edge, as in the whole-macro decks, and the
+    datasheet states that time as the reset recovery minimum (run J9).

@@ -3,26 +3,39 @@
 # ==============================================================================
 """Write the input timing deck: python3 -m flebit.input_timing deck benches/input_timing.sp
 
-Each search clocks the whole macro twice from reset. The first edge sets the
+Each search clocks the controller twice from reset. The first edge sets the
 registers to a known state and the second is the edge under test, at which one
 or more sources change at a trial offset. Sources that change at the same time
 drive different registers, so each keeps its own bisection in the same runs.
+
+Every input is captured inside the routed controller, and every judged node is
+a controller output, so the deck simulates the controller with the blocks that
+load its outputs as in the macro: the decoder, the write drivers, the sense
+amplifiers and the array's precharge row. The 256 cells and the array's wire
+capacitors are left out, because no judged node depends on them. The bitlines
+and wordlines carry lumped capacitors, and the sense amplifiers read a fixed
+split from ideal sources, so that each read decides at once.
 """
 
 import dataclasses
 import sys
 
-from flebit import stimulus
-from flebit.stimulus import BITS
+from flebit import stimulus, top
+from flebit.stimulus import BITS, WORDS
 
 # ------------------------------------------------------------------------------
 # Timing of one run (ns)
 # ------------------------------------------------------------------------------
 
 # The first cycle only sets the registers, so it is cut to 6 ns to shorten
-# every run. The cycle under test keeps the 5 ns high phase.
+# every run. The cycle under test keeps the 5 ns high phase. RST_N rises
+# 2.5 ns ahead of the first edge, as in the whole-macro decks: the routed
+# controller's reset buffers take about 0.9 ns at ss and 85 C, and with 1.0 ns
+# the read and write registers stayed in reset through the first edge (run J8,
+# design failure 4.12).
 RESET_RELEASE_NS = 0.5
-FIRST_EDGE_NS = 1.5
+RESET_RECOVERY_NS = 2.5
+FIRST_EDGE_NS = RESET_RELEASE_NS + RESET_RECOVERY_NS
 FIRST_HIGH_NS = 3.0
 TEST_EDGE_NS = FIRST_EDGE_NS + 2 * FIRST_HIGH_NS
 MID_CYCLE_NS = FIRST_EDGE_NS + FIRST_HIGH_NS / 2
@@ -58,6 +71,24 @@ CONTROL_BISECTIONS = {SETUP: 2, HOLD: 1}
 # than at the relaxed end, so that a slow capture counts as a miss. Each node is
 # held to its own crossing, so a late register is not hidden by a later phase.
 PUSH_OUT = 1.1
+
+# ------------------------------------------------------------------------------
+# Loads in place of the array
+# ------------------------------------------------------------------------------
+
+# The array's own netlists are not included (see the module docstring).
+NETLISTS = ["../spice/flebit_decoder.spice", "../build/flow/flebit_ctrl_routed.spice"]
+
+# Column capacitance, fF: the model bench measured 16.9 to 17.2 fF on the
+# extracted array at tt in run H. It loads the precharge row and the write drivers.
+BITLINE_FF = 17.0
+
+# Wordline capacitance, fF: an estimate of 32 access gates and the wire across
+# 16 cells. It loads only the row drivers, whose outputs no search judges.
+WORDLINE_FF = 10.0
+
+# Split that the sense amplifiers read on every read, V
+SENSE_SPLIT_V = 0.1
 
 INPUTS = ("a", "d", "we", "ce")
 GROUPS = 4
@@ -510,12 +541,44 @@ def control(search_list):
     return "\n".join(lines)
 
 
+def array_lines():
+    """The array's precharge row on lumped bitlines, and lumped wordlines."""
+    lines = ["* Precharge row of the array on lumped bitlines"]
+    for column in range(BITS):
+        lines += [f"Xprecharge{column} bl{column} blb{column} pre_b {stimulus.supply_net('array')} flebit_precharge",
+                  f"Cbl{column} bl{column} 0 {BITLINE_FF:g}f", f"Cblb{column} blb{column} 0 {BITLINE_FF:g}f"]
+    lines += ["* Wordline loads"]
+    lines += [f"Cwl{row} wl{row} 0 {WORDLINE_FF:g}f" for row in range(WORDS)]
+    return lines
+
+
+def block_lines():
+    """The macro's blocks on their own supplies, with the array replaced by array_lines()."""
+    lines = [f"V{stimulus.supply_net(block)} {stimulus.supply_net(block)} 0 {{vdd}}" for block in top.BLOCKS]
+    lines += [f"Vsense_bl sense_bl 0 {{vdd}}", f"Vsense_blb sense_blb 0 {{vdd - {SENSE_SPLIT_V:g}}}"]
+    replaced = set()
+    for line in top.body(stimulus.supply_net, "0"):
+        lower = line.lower()
+        if lower.startswith("xarray "):
+            lines += array_lines()
+            replaced.add("array")
+        elif lower.startswith("xsense"):
+            name, _bl, _blb, rest = lower.split(" ", 3)
+            lines.append(f"{name} sense_bl sense_blb {rest}")
+            replaced.add("sense")
+        else:
+            lines.append(line if line.startswith("*") else lower)
+    if replaced != {"array", "sense"}:
+        raise RuntimeError("input_timing: the macro's top level has no array or no sense amplifier to replace")
+    return lines
+
+
 def deck_text():
     search_list = searches()
     lines = ["* flebit input setup and hold testbench", stimulus.BANNER,
              "* input_timing.sp  setup and hold search of A, D, WE and CE", stimulus.BANNER,
              "* Generated by the flebit package (flebit/input_timing.py); edit the generator, not this file.", ""]
-    lines += [f".include {path}" for path in stimulus.NETLISTS]
+    lines += [f".include {path}" for path in NETLISTS]
 
     edge = stimulus.EDGE_NS
     high = stimulus.PERIOD_NS / 2
@@ -533,11 +596,9 @@ def deck_text():
         pins = [f"d{bit}" for bit in data_pins(source)] if source.startswith("d_group") else [source]
         lines += [f"R{pin} {source}_source {pin} {stimulus.INPUT_OHMS}" for pin in pins]
 
-    lines += ["", stimulus.RULE, "* Block supplies", stimulus.RULE] + stimulus.macro_lines()
+    lines += ["", stimulus.RULE, "* Block supplies", stimulus.RULE] + block_lines()
     lines += ["", stimulus.RULE, "* Output loads", stimulus.RULE]
     lines += [f"Cq{bit} q{bit} 0 {stimulus.Q_LOAD_FF:g}f" for bit in range(BITS)]
-    lines += ["", stimulus.RULE, "* Initial cell states", stimulus.RULE]
-    lines += [stimulus.wrap(card) for card in stimulus.initial_states("xarray", stimulus.checkerboard).split("\n")]
 
     saves = ["v(clk)", "v(sae)"] + [f"v({node})" for node in NODES] + [f"v({pin_of(source)})" for source in SOURCES]
     lines += ["", stimulus.RULE, "* Analysis", stimulus.RULE]

@@ -141,10 +141,21 @@ def test_tables_have_one_entry_for_each_source_and_node():
     assert owners[NODES.index("pre_b")] == input_timing.SHARED
 
 
-def test_deck_uses_the_shared_netlists_and_loops():
+def test_deck_simulates_the_controller_with_its_loads_and_loops():
     text = input_timing.deck_text()
-    for path in stimulus.NETLISTS:
-        assert f".include {path}" in text
+    includes = re.findall(r"(?m)^\.include (\S+)$", text)
+    assert includes == input_timing.NETLISTS
+    assert not any("array" in path or "bitcell" in path for path in includes)
+    assert "flebit_array" not in text and ".ic " not in text
+    instances = re.findall(r"(?m)^x(\w+?)\d*\s.*?(\w+)$", text.replace("\n+ ", " "), re.IGNORECASE)
+    counts = {}
+    for _name, cell in instances:
+        counts[cell] = counts.get(cell, 0) + 1
+    assert counts == {"flebit_ctrl": 1, "flebit_decoder": 1, "flebit_precharge": stimulus.BITS,
+                      "flebit_write_driver": stimulus.BITS, "flebit_sense_amp": stimulus.BITS}
+    # every sense amplifier reads the fixed split, every precharge cell its own column
+    assert len(re.findall(r"(?m)^xsense\d+ sense_bl sense_blb sae rst_n q\d+ ", text)) == stimulus.BITS
+    assert all(f"Xprecharge{column} bl{column} blb{column} pre_b " in text for column in range(stimulus.BITS))
     control = control_of(text)
     assert f"while search < {len(input_timing.searches())}" in control
     assert "while step < search_runs[search]" in control
@@ -156,3 +167,12 @@ def test_deck_uses_the_shared_netlists_and_loops():
 def test_committed_deck_is_current():
     deck = Path(__file__).resolve().parents[1] / "benches" / "input_timing.sp"
     assert deck.read_text() == input_timing.deck_text()
+
+
+def test_reset_is_released_well_ahead_of_the_first_edge():
+    # the whole-macro decks release RST_N SETUP_NS ahead of the first access edge
+    assert input_timing.RESET_RECOVERY_NS >= stimulus.SETUP_NS
+    text = input_timing.deck_text()
+    reset = re.search(r"(?m)^Vrst_n rst_n_source 0 pwl\(0 0 (\S+)n 0 ", text)[1]
+    clock = re.search(r"(?m)^Vclk clk_source 0 pwl\(0 0 (\S+)n 0 ", text)[1]
+    assert float(clock) - float(reset) >= 2.5

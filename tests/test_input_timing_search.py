@@ -92,8 +92,7 @@ def stand_in_deck(**delays):
     wordlines = [f"WL{row}" for row in range(WORDS)]
     lines = stand_in_controller(**delays)
     lines += stand_in_block("flebit_decoder", [f"A{bit}" for bit in range(4)] + ["WL_EN"] + wordlines + ["VDD", "VSS"])
-    lines += stand_in_block("flebit_array", [line for column in range(BITS) for line in (f"BL{column}", f"BLB{column}")]
-                            + wordlines + ["PRE_B", "VDD", "VSS"])
+    lines += stand_in_block("flebit_precharge", ["BL", "BLB", "PRE_B", "VDD"])
     lines += stand_in_block("flebit_write_driver", ["BL", "BLB", "D", "WEN_COL", "VDD", "VSS"])
     lines += stand_in_block("flebit_sense_amp", ["BL", "BLB", "SAE", "RST_N", "Q", "VDD", "VSS"])
 

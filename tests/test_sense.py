@@ -1,0 +1,59 @@
+# ==============================================================================
+# test_sense.py  the two sense amplifier offset decks
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from flebit import sense
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
+
+def control_of(text):
+    return re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)[1]
+
+
+@pytest.mark.parametrize("history, file", [(0, "sense.sp"), (1, "sense_q1.sp")])
+def test_committed_decks_are_current(history, file):
+    assert (BENCHES / file).read_text() == sense.deck_text(history)
+
+
+def test_each_deck_runs_one_search_and_prints_its_own_figure():
+    plain, after_one = control_of(sense.deck_text(0)), control_of(sense.deck_text(1))
+    for control in (plain, after_one):
+        assert control.count("while step < 16") == 1
+        assert "while history" not in control
+        assert "if history" not in control
+    assert re.search(r"(?m)^echo \"offset_mv = ", plain) and "offset_q1_mv" not in plain
+    assert re.search(r"(?m)^echo \"offset_q1_mv = ", after_one) and "offset_mv =" not in after_one
+
+
+def test_only_the_plain_search_runs_from_a_single_read():
+    plain, after_one = control_of(sense.deck_text(0)), control_of(sense.deck_text(1))
+    assert re.findall(r"(?m)^\s*tran .*", plain) == ["  tran 5p 4.8n 0 7.5p", "tran 5p 25.6n"]
+    assert re.findall(r"(?m)^\s*tran .*", after_one) == ["  tran 5p 9.4n 0 7.5p"]
+    # the search after Q = 1 checks that its first read left Q high
+    assert "no Q = 1 history" in after_one and "no Q = 1 history" not in plain
+
+
+def test_reads_at_100_mv_stay_in_the_plain_deck():
+    for name in ("resolve_ns", "q_glitch_mv", "kickback_mv", "energy_fj"):
+        assert f'echo "{name} = ' in sense.deck_text(0)
+        assert f'echo "{name} = ' not in sense.deck_text(1)
+
+
+def test_decks_share_the_netlist():
+    def netlist(text):
+        return text.split("\n", 5)[5].split(".control")[0]
+    assert netlist(sense.deck_text(0)) == netlist(sense.deck_text(1))
+
+
+def test_bad_history_and_command_line_are_refused(tmp_path):
+    with pytest.raises(ValueError):
+        sense.deck_text(2)
+    assert sense.main(["nonsense", str(tmp_path / "x.sp")]) == 2
+    assert sense.main(["q1"]) == 2
+    assert not (tmp_path / "x.sp").exists()

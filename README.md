@@ -30,7 +30,7 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
 
 ## 2 Results
 
-The table gives the specification's rows and the project's own rows as they stood after run H, a run of `.ci/run` on a clean clone of commit 447e9da with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and on `signoff/flebit.toml`, 8412 s of wall time on 8 cores). Run C was the same on commit b90d3be, before the routed controller, the model, the flow, the reset test and the input timing testbench. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout and the routed controller with its extracted wire loads, with the other blocks as schematics, and are marked "extracted array". The cell, sense and write-driver rows simulate schematics alone, and the phase rows the routed controller with estimated loads for the blocks it drives.
+The table gives the specification's rows and the project's own rows as they stood after run H, a run of `.ci/run` on a clean clone of commit 447e9da with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and on `signoff/flebit.toml`, 8412 s of wall time on 8 cores). Run C was the same on commit b90d3be, before the routed controller, the model, the flow, the reset test and the input timing testbench. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout and the routed controller with its extracted wire loads, with the other blocks as schematics, and are marked "extracted array". The cell, sense and write-driver rows simulate schematics alone, and the phase rows the routed controller with estimated loads for the blocks it drives. The input timing rows simulate the routed controller with the schematics of the blocks that load it (section 8).
 
 | Row | Limit | Worst | Where | Status (run H) |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ signoff reports every whole-macro row as "met on the schematic" because the deco
 
 In the bitline testbench at ss, 1.08 V and -40 C (run D10), the StrongARM decides 0.31 ns after SAE rises and precharge turns back on 0.76 ns after it. In the overshoot testbench at ff, 1.32 V and -40 C (run D14, waveforms written and read for every bitline, SAE, PRE_B and both wordlines), the bitlines rise at most 35.7 mV above VDD between the rising edge and the wordline's rise, and 46.7 mV when the sense amplifiers reset under precharge, down from 105.5 mV before their reset PMOS were made weak (run D13, design failure 2.7). The largest excursion anywhere in that run is 67.5 mV, at the wordline's rise in the first write after idle, a window that neither own row judges. The discharged bitline of a read dips to -145 mV for about 0.3 ns when SAE rises and precharge turns back on, well short of the forward bias at which the access devices' junctions would conduct. The undriven bitline of a write sits about 0.27 V below VDD while the wordline is open.
 
-The input_setup and input_hold rows come from the input timing testbench, which clocks the whole macro (extracted array) twice from reset and moves the inputs under test towards the second rising edge. A trial fails when a register or phase output has the wrong level 4.6 ns after the edge, changes where it should not, or crosses more than 1.1 times later than with the input 1.0 ns from the edge, and when SAE misses the pulse of a read or pulses on another access. Each search runs its inputs at 1.0 ns first and then bisects a window below it, 0 to 0.8 ns for setup and -0.1 to 0.7 ns for hold. The address and data search takes three bisections (0.1 ns), the CE and WE setup searches take two (0.2 ns), and the CE and WE hold searches take one, a single trial at 0.3 ns. A figure is the time between the VDD/2 crossings of the input and of CLK at their pins on the closest passing trial, so it lies at or above the input's true edge. The table gives the figures of runs D23 (ss, -40 C) and D24 (ff, -40 C), and of run D22, a search in 0.094 ns steps from -0.5 to 1.0 ns at ss and -40 C, for comparison (ns).
+The input_setup and input_hold rows come from the input timing testbench, which clocks the routed controller twice from reset and moves the inputs under test towards the second rising edge. Every input is captured inside the controller and every node that the search judges is a controller output, so the testbench simulates the controller with the blocks that load its outputs in the macro: the decoder, the write drivers, the sense amplifiers and the array's precharge row, as schematics. The 256 cells and the array's wire capacitors are left out; each bitline carries 17 fF (the column capacitance that the model bench measured at tt in run H), each wordline 10 fF, and the sense amplifiers read a fixed 100 mV split from ideal sources. RST_N rises 2.5 ns ahead of the first edge, as in the whole-macro decks; until run J8 it rose 1.0 ns ahead, and at ss and 85 C the read and write registers then stayed in reset through the first edge, a cycle that no search judges (design failure 4.12). Runs D22 to D28 and run H simulated the whole macro with the extracted array. At ss, 1.08 V and 85 C the present testbench passed and failed the same trials as run H, and its figures agree with run H's within 0.2 ps (run J4). A trial fails when a register or phase output has the wrong level 4.6 ns after the edge, changes where it should not, or crosses more than 1.1 times later than with the input 1.0 ns from the edge, and when SAE misses the pulse of a read or pulses on another access. Each search runs its inputs at 1.0 ns first and then bisects a window below it, 0 to 0.8 ns for setup and -0.1 to 0.7 ns for hold. The address and data search takes three bisections (0.1 ns), the CE and WE setup searches take two (0.2 ns), and the CE and WE hold searches take one, a single trial at 0.3 ns. A figure is the time between the VDD/2 crossings of the input and of CLK at their pins on the closest passing trial, so it lies at or above the input's true edge. The table gives the figures of runs D23 (ss, -40 C) and D24 (ff, -40 C), and of run D22, a search in 0.094 ns steps from -0.5 to 1.0 ns at ss and -40 C, for comparison (ns).
 
 | Input | Setup D22 | Setup D23 | Setup D24 | Hold D22 | Hold D23 | Hold D24 |
 |---|---|---|---|---|---|---|
@@ -119,7 +119,7 @@ Run D4 has the sense amplifier of the first landing and run D7 the resized one, 
 | sense_offset | fs | -0.63 mV | 11.08 mV | -33.9 mV | sigma at most 15 mV | M5 |
 | sense_offset_q1 | fs | 0.74 mV | 11.11 mV | -32.6 mV | sigma at most 15 mV | M5 |
 
-The two offset rows judge sigma alone. The 300-sample runs of every other corner (run M6) gave smaller sigmas: 10.39 and 10.50 mV at tt, 9.22 and 9.26 mV at ss, 10.65 and 10.86 mV at ff, 9.29 and 9.33 mV at sf, for sense_offset and sense_offset_q1. M5 and M6 together are the sense part of `make margins300`, run as two commands, on the sense amplifier with the weak reset PMOS of design failure 2.7. With the reset PMOS before that change, the same runs (M3 and M4) gave 10.74 and 10.82 mV at fs, and 0.2 to 0.3 mV less at the other corners.
+The two offset rows judge sigma alone. The 300-sample runs of every other corner (run M6) gave smaller sigmas: 10.39 and 10.50 mV at tt, 9.22 and 9.26 mV at ss, 10.65 and 10.86 mV at ff, 9.29 and 9.33 mV at sf, for sense_offset and sense_offset_q1. M5 and M6 together are the sense part of `make margins300`, run as two commands when both searches were one bench (the search after Q = 1 is now the sense_q1 bench, a third command of that target), on the sense amplifier with the weak reset PMOS of design failure 2.7. With the reset PMOS before that change, the same runs (M3 and M4) gave 10.74 and 10.82 mV at fs, and 0.2 to 0.3 mV less at the other corners.
 
 ## 5 Layout
 
@@ -231,11 +231,19 @@ make test
 
 In run C the five pattern runs at tt, ss, ff, sf and fs started together and took 16 to 18 minutes of wall time each (07:32 to 07:49 to 07:51), and the run at 0.9 V, which started when a core came free, took 13 minutes. Each ran on one core while eight simulations ran together, so its wall time is close to its CPU time. With the extracted array and the former 0.1 ns step limit, the run at tt had taken 23 minutes (run D6). The step limit is now 0.3 ns, which took 14 % off a bitline run and changed its split by 1 ps against 0.1 ns, both 24 ps from a run with a 10 ps step at reltol 1e-4 (run D8). The run limit is 30 minutes, 1.5 times the slowest run at 20 minutes.
 
-The input timing testbench makes 24 runs of the whole macro, of about 37 s each. A search with the same rows in 45 runs (run D22) took 29 minutes of wall time at ss and -40 C, and the committed search took 14 min 53 s (run D23) there and 14 min 49 s at ff (run D24), each on one core while five or six other simulations ran on the machine, and 11 min 15 s and 12 min 25 s in runs D27 and D28. The bench's run limit is 30 minutes.
+The input timing testbench makes 24 runs. On the whole macro they took about 37 s each, and the search at ss and 85 C took about 21 minutes in run H; on the controller with its loads the same search took 7 minutes (run J4). A search with the same rows in 45 runs (run D22) took 29 minutes of wall time at ss and -40 C, and the committed search took 14 min 53 s (run D23) there and 14 min 49 s at ff (run D24), each on one core while five or six other simulations ran on the machine, and 11 min 15 s and 12 min 25 s in runs D27 and D28. The bench's run limit is 30 minutes.
 
 Run C took 2092 s (35 minutes) of wall time, of which `signoff/flebit_array.toml` took under one minute, the rows of `signoff/flebit.toml` 1797 s and the planted sense fault 265 s. Run B had taken 2501 s, with 2093 s for the rows and 378 s for the fault. The saving comes from the sense testbench, whose offset searches now limit their steps to 7.5 ps instead of 5 ps, a quarter less CPU time a sample, with no offset moved by more than 0.08 mV over 30 samples at fs and ss (run D21). On a pattern deck cut to 205 ns, 88 % of the CPU time is device evaluation at about 4.5 Newton iterations a time point, and no solver option saved time without moving the wordline timing by 60 ps or more (run D20), so the pattern options stand. This is still more than 30 minutes, because the sixth pattern run starts only after one of the first five finishes, in signoff's run order, and it stands in the pending list.
 
 Run G, the first CI run on the routed controller (commit a9b1e92), was stopped after the five pattern runs had passed their 30-minute limit with no result (design failure 4.9). With every run limit tripled, run H took 8412 s (140 minutes) of wall time: the five pattern runs took 34 to 36 minutes, the rows of `signoff/flebit.toml` 6239 s in all, and the input timing runs about 20 minutes each. This is more than the 30 minutes at which the benches must be made cheaper, and it stands in the pending list.
+
+The CI run of commit 558c322 on the CI machine was stopped at its limit of 7200 s while the planted faults ran (design failure 4.11). In run H, summed over their runs on one core each, the input timing runs had taken 13000 s, the pattern runs 12700 s, the phase runs 4300 s and the sense runs 4100 s, and the planted sense fault ran its 150 samples on two cores for 2029 s after the rows. Three benches were made cheaper, with no row, corner, sample or search step removed:
+
+- The input timing testbench simulates the controller with the blocks that load it, in place of the whole macro (section 8): 7 minutes in place of 21 at ss and 85 C, the same trials passed and failed (run J4).
+- The phase testbench limits its time step to 10 ps. Without a limit ngspice followed the 5 ps print step. The 10 ps limit moved no phase time or margin by more than 2.7 ps at tt and 85 C (run J3) or by more than 2.4 ps at ff and -40 C (run J5), against run H.
+- The offset search after a Q = 1 decision is a bench of its own, sense_q1, so that a run of the sense_offset row alone, as in the planted sense fault, simulates only the search from Q = 0 and the reads at 100 mV. A sample of the sense bench took 10 to 12 s and one of sense_q1 13 to 15 s at fs on a shared machine, with the same offset as run H in every sample compared (run J6).
+
+The routed controller makes a pattern run at tt 24 % longer than the synthesised one: 11505 time points against 10230, with 1068 transistors in the controller against 824 (runs J1 and J2, 27.7 and 22.3 minutes with five to six simulations on the machine). The rest of the increase from run C to run H came with the load on the machine. No CI run has measured the wall time after these changes yet.
 
 ## 10 Runs
 
@@ -289,10 +297,19 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | E8 | `signoff sim signoff/flebit.toml pattern --corner ss,sf,fs --at vdd=0.9,1.32 -j 1` and `pattern --corner ff --at vdd=0.9,1.08 -j 1`, stopped during the sf run at 1.32 V | commit 5aa3439, synthesised controller, on a machine shared with five other simulations |
 | E9 | `signoff sim signoff/flebit.toml bitline --corner ss --at temp=-40,85 -j 1`, and the run at 85 C rerun by `scripts/datasheet_plots.py waves` with its waveforms written | commit d3f7ef4, routed controller |
 | E10 | `signoff sim signoff/flebit.toml clock_shape --corner ss,ff --at temp=-40 -j 2` | commit d3f7ef4, routed controller |
+| J1 | `signoff sim signoff/flebit.toml pattern --corner tt`, tt and tt at 0.9 V side by side, 28 min 40 s of wall time | commit 558c322 |
+| J2 | pattern deck of J1 at tt, rerun by ngspice with `build/ctrl/flebit_ctrl.spice` (synthesised controller) in place of the routed one, 22 min 17 s | commit 558c322 |
+| J3 | phase deck of run H at tt and 85 C, rerun by ngspice with the time step limited to 10 ps (2 min 18 s) and to 20 ps (1 min 29 s) | commit 558c322 |
+| J4 | `signoff sim signoff/flebit.toml input_timing --corner ss --at temp=85 -j 1`, 6 min 58 s | commit 558c322 with the input timing deck on the controller and its loads |
+| J5 | `signoff sim signoff/flebit.toml ctrl_phases --corner ff --at temp=-40 -j 1`, 2 min 21 s | commit 558c322 with the 10 ps step limit |
+| J6 | `signoff sim signoff/flebit.toml sense --corner fs -j 3`, then `sense_q1 --corner fs -j 3` | commit 558c322 with the offset searches in two decks |
+| J7 | phase deck of J5, rerun by ngspice with every node saved; CLK, RST_N, CE, WE, PRE_B, WL_EN, WEN_COL, SAE, A_R, D_R, the stand-in wordline and the data clock plotted and read | as J5 |
+| J8 | input timing deck of J4, rerun by ngspice with the waveforms of all 24 trials written; CLK, the inputs under test, PRE_B, WL_EN, WEN_COL, SAE, two bitline pairs, four wordlines, A_R0, D_R0, D_R1 and Q0 plotted and read, and one search again with the read register, its reset net and the sense window (design failure 4.12) | as J4 |
+| J9 | `signoff sim signoff/flebit.toml input_timing --corner ss,ff --at temp=85 -j 2`, and its ss deck rerun by ngspice with the waveforms of all 24 trials written and read, the read and write registers and their reset net among them | as J4, RST_N 2.5 ns ahead of the first edge |
 | G | `.ci/run` on a clean clone with an empty HOME, stopped after the pattern runs passed their limit | commit a9b1e92 |
 | H | `.ci/run` on a clean clone with an empty HOME | commit 447e9da |
 
-Runs E3 to E10 were made on 2026-12-25. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
+Runs E3 to E10 were made on 2026-12-25, and runs J1 to J9 on 2026-12-25 between 18:56 and 20:05 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
@@ -307,7 +324,7 @@ The table lists where each part lives.
 | rtl/, synth/ | controller SystemVerilog and its Yosys script; rtl/model/ holds the real-number model and its typical parameter files (generated by `make model-typical`) |
 | flow/flebit_ctrl/ | settings, constraints and Tcl hooks of the controller's stock OpenROAD flow |
 | scripts/ | array netlist writer, controller netlist writer with the kit's pin order, array layout script, layout pictures, own layout rule script, datasheet plots, configurations of the corner crossings, clock sweep and March C- runs |
-| flebit/ | Python package: top level and whole-macro deck generators, flow script and routed netlist writer, model bench, reset test, input timing search, butterfly and write-margin extraction, error count |
+| flebit/ | Python package: top level and whole-macro deck generators, flow script and routed netlist writer, model bench, reset test, input timing search, the two sense offset decks, butterfly and write-margin extraction, error count |
 | benches/ | ngspice testbenches, some generated by the flebit package, and the SystemVerilog testbenches of the model and the reset test |
 | signoff/ | sign-off configurations of the macro and of the drawn array, locked limits and the pending list |
 | doc/ | datasheet and its plots, design review table, design failures, corner crossings, layout pictures |
