@@ -229,7 +229,10 @@ model with the parameters that its command bench extracted at tt (run H).
 
 The datasheet limits above hold margin over the simulated figures, which are
 listed in the next table with the condition at which each was worst and the
-limit of its row (run H, extracted array, routed controller).
+limit of its row (run H, extracted array, routed controller). Run I, on
+commit dd9012c, gave the same figures but for the input setup, 0.642 ns (WE
+at ss, 1.08 V, -40 C), and the input hold, 0.272 ns (CE at ff, 1.32 V,
+-40 C), searched on the routed controller with the blocks that load it.
 
 .. list-table::
    :header-rows: 1
@@ -409,8 +412,8 @@ total area is not given.
 9 Figures not met
 -----------------
 
-Every row of the specification and every own row was met in run H, and
-the two stretch rows as well. Two aims of the project stand open in the
+Every row of the specification and every own row was met in runs H and I,
+and the two stretch rows as well. Two aims of the project stand open in the
 pending list, which CI prints.
 
 .. list-table::
@@ -425,10 +428,8 @@ pending list, which CI prints.
      - About 1.6 pJ, kept for margin under the 2 pJ limit. What is left
        needs another sense circuit or a replica-timed wordline.
    * - ci_wall_time
-     - 140 minutes of CI wall time (run H)
-     - 30 minutes. The pattern runs alone took 34 to 36 minutes in run H.
-       The input timing, phase and sense benches were made cheaper since
-       (README, section 9); no CI run has measured the result yet.
+     - 84 minutes of CI wall time (run I; 140 minutes in run H)
+     - 30 minutes. The pattern runs alone take up to 34 minutes (run I).
 
 10 Curves
 ---------

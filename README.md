@@ -30,9 +30,9 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
 
 ## 2 Results
 
-The table gives the specification's rows and the project's own rows as they stood after run H, a run of `.ci/run` on a clean clone of commit 447e9da with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and on `signoff/flebit.toml`, 8412 s of wall time on 8 cores). Run C was the same on commit b90d3be, before the routed controller, the model, the flow, the reset test and the input timing testbench. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout and the routed controller with its extracted wire loads, with the other blocks as schematics, and are marked "extracted array". The cell, sense and write-driver rows simulate schematics alone, and the phase rows the routed controller with estimated loads for the blocks it drives. The input timing rows simulate the routed controller with the schematics of the blocks that load it (section 8).
+The table gives the specification's rows and the project's own rows as they stood after run I, a run of `.ci/run` on a clean clone of commit dd9012c with an empty HOME, made on 2026-12-25 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and on `signoff/flebit.toml`, 5026 s of wall time on 8 cores). Run H, the same on commit 447e9da, gave the same figure for every row but the phase rows, which moved by at most 2.2 ps with the 10 ps step limit of the phase testbench, and the input timing rows, which moved by less than 0.1 ps when that testbench left the array out and released RST_N earlier (section 9). Run C was the same on commit b90d3be, before the routed controller, the model, the flow, the reset test and the input timing testbench. "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the array extracted from its layout and the routed controller with its extracted wire loads, with the other blocks as schematics, and are marked "extracted array". The cell, sense and write-driver rows simulate schematics alone, and the phase rows the routed controller with estimated loads for the blocks it drives. The input timing rows simulate the routed controller with the schematics of the blocks that load it (section 8).
 
-| Row | Limit | Worst | Where | Status (run H) |
+| Row | Limit | Worst | Where | Status (run I) |
 |---|---|---|---|---|
 | function_typical, pattern errors | 0 bits | 0 | tt | met, extracted array |
 | function_corners, pattern errors | 0 bits | 0 | all five corners | met, extracted array |
@@ -55,8 +55,8 @@ The table gives the specification's rows and the project's own rows as they stoo
 | clock_to_q (own), falling CLK to the slowest Q at 50 % | at most 1.5 ns | 1.233 ns | ss, 1.08 V, 85 C | met, extracted array |
 | phase_sense_decided (own), StrongARM decided before precharge turns on | at least 0.2 ns | 0.288 ns | ff, -40 C | met, extracted array |
 | clock_shape (own), read errors with CLK 4 ns high and 4 ns low | 0 bits | 0 | all corners, both ends | met, extracted array |
-| input_setup (own), A, D, WE and CE | at most 0.7 ns | 0.641 ns (WE) | ss, 85 C | met, extracted array |
-| input_hold (own), A, D, WE and CE | at most 0.5 ns | 0.272 ns (CE) | ff, 85 C | met, extracted array |
+| input_setup (own), A, D, WE and CE | at most 0.7 ns | 0.642 ns (WE) | ss, -40 C (0.641 ns at 85 C) | met, routed controller with its loads |
+| input_hold (own), A, D, WE and CE | at most 0.5 ns | 0.272 ns (CE) | ff, -40 C and 85 C | met, routed controller with its loads |
 | sense_offset_q1 (own), sigma after a Q = 1 decision | at most 15 mV | 11.9 mV | fs | met, schematic |
 | write_driver_flips (own), missed writes of a mismatched cell | 0 | 0 | sf and ss, 1.08 V, both ends, 30 samples | met, schematic |
 | model_sense_offset (own), offset without mismatch | within 10 mV | -1.08 mV | tt (-0.86 mV at fs) | met, schematic |
@@ -72,9 +72,11 @@ The table gives the specification's rows and the project's own rows as they stoo
 | latchup_tie_distance (own, array configuration), LU.b | at most 20 um | 12.5 um | drawn array | met |
 | wide_metal_spacing (own, array configuration) | 0 places | 0 | drawn array | met |
 
-signoff reports every whole-macro row as "met on the schematic" because the decoder, write drivers and sense amplifiers have no layout. The four planted faults, each a patch applied to a copy, were run in run H: the dropped substrate-tie contacts of `tests/faults/layout_dropped_tie.patch` (LVS), the narrowed sense input pair of `tests/faults/sense_narrow_input.patch` (sense_offset), the sense latch NMOS left at 0.13 um of `tests/faults/sense_latch_length.patch` (model_sense_offset) and the data register without its reset of `tests/faults/ctrl_data_no_reset.patch` (logic_reset). Each was caught: LVS failed on the array, sense_offset rose to 20.4 to 23.0 mV sigma at the five corners, the latch offset reached -89.3 mV at tt and -91.6 mV at fs, and 16 controller outputs were unknown after reset (2030 s for the three faults of the macro). The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.048 uA at tt in run H, and the energy of a write, 2.485 pJ.
+signoff reports every whole-macro row as "met on the schematic" because the decoder, write drivers and sense amplifiers have no layout. The four planted faults, each a patch applied to a copy, were run in run I: the dropped substrate-tie contacts of `tests/faults/layout_dropped_tie.patch` (LVS), the narrowed sense input pair of `tests/faults/sense_narrow_input.patch` (sense_offset), the sense latch NMOS left at 0.13 um of `tests/faults/sense_latch_length.patch` (model_sense_offset) and the data register without its reset of `tests/faults/ctrl_data_no_reset.patch` (logic_reset). Each was caught: LVS failed on the array, sense_offset rose to 20.4 to 23.0 mV sigma at the five corners, the latch offset reached -89.3 mV at tt and -91.6 mV at fs, and 16 controller outputs were unknown after reset (731 s for the three faults of the macro in run I, 2030 s in run H). The energy testbench also prints the idle current of the whole macro after one idle cycle with the clock stopped low: 0.048 uA at tt in runs H and I, and the energy of a write, 2.485 pJ.
 
 In the bitline testbench at ss, 1.08 V and -40 C (run D10), the StrongARM decides 0.31 ns after SAE rises and precharge turns back on 0.76 ns after it. In the overshoot testbench at ff, 1.32 V and -40 C (run D14, waveforms written and read for every bitline, SAE, PRE_B and both wordlines), the bitlines rise at most 35.7 mV above VDD between the rising edge and the wordline's rise, and 46.7 mV when the sense amplifiers reset under precharge, down from 105.5 mV before their reset PMOS were made weak (run D13, design failure 2.7). The largest excursion anywhere in that run is 67.5 mV, at the wordline's rise in the first write after idle, a window that neither own row judges. The discharged bitline of a read dips to -145 mV for about 0.3 ns when SAE rises and precharge turns back on, well short of the forward bias at which the access devices' junctions would conduct. The undriven bitline of a write sits about 0.27 V below VDD while the wordline is open.
+
+With the routed controller, the waveforms of the overshoot testbench at ff, 1.32 V and -40 C (run J10), the clock-shape testbench at ss, 1.08 V and 85 C (run J11) and the energy testbench at tt (run J12) were written and read: every bitline, wordline and Q, SAE, PRE_B, WL_EN, WEN_COL, CE, WE and RST_N, over reads after reads and reads after writes. SAE pulses only after the falling edge of a read and WEN_COL only in a write; one wordline opens in each access and none under reset or in the idle cycle; Q changes only after a read's SAE. Every read discharges one bitline of each column close to 0 V before the wordline closes, at tt as well, which is where the array's share of the read energy goes. The largest excursion above VDD anywhere is 67 mV in J10 (35 mV in the window that bitline_overshoot judges), 65 mV in J11 and 68 mV in J12, each at a precharge or wordline edge, and the discharged bitlines dip to -141, -105 and -124 mV for a moment when a read's SAE rises. The phase testbench at ff and -40 C (run J7) and the input timing testbench at ss and 85 C (runs J8 and J9) were read in the same way. The pattern testbench at ss, 1.08 V and -40 C (run J13) went through its 96 accesses with 0 errors counted again, the read bitline of each column discharged close to 0 V in every read there too; its bitlines rise at most 71 mV above VDD and dip to -105 mV, and SAE rises 48 mV above VDD for a moment while the sense amplifiers resolve. The waveforms of March C- were not written.
 
 The input_setup and input_hold rows come from the input timing testbench, which clocks the routed controller twice from reset and moves the inputs under test towards the second rising edge. Every input is captured inside the controller and every node that the search judges is a controller output, so the testbench simulates the controller with the blocks that load its outputs in the macro: the decoder, the write drivers, the sense amplifiers and the array's precharge row, as schematics. The 256 cells and the array's wire capacitors are left out; each bitline carries 17 fF (the column capacitance that the model bench measured at tt in run H), each wordline 10 fF, and the sense amplifiers read a fixed 100 mV split from ideal sources. RST_N rises 2.5 ns ahead of the first edge, as in the whole-macro decks; until run J8 it rose 1.0 ns ahead, and at ss and 85 C the read and write registers then stayed in reset through the first edge, a cycle that no search judges (design failure 4.12). Runs D22 to D28 and run H simulated the whole macro with the extracted array. At ss, 1.08 V and 85 C the present testbench passed and failed the same trials as run H, and its figures agree with run H's within 0.2 ps (run J4). A trial fails when a register or phase output has the wrong level 4.6 ns after the edge, changes where it should not, or crosses more than 1.1 times later than with the input 1.0 ns from the edge, and when SAE misses the pulse of a read or pulses on another access. Each search runs its inputs at 1.0 ns first and then bisects a window below it, 0 to 0.8 ns for setup and -0.1 to 0.7 ns for hold. The address and data search takes three bisections (0.1 ns), the CE and WE setup searches take two (0.2 ns), and the CE and WE hold searches take one, a single trial at 0.3 ns. A figure is the time between the VDD/2 crossings of the input and of CLK at their pins on the closest passing trial, so it lies at or above the input's true edge. The table gives the figures of runs D23 (ss, -40 C) and D24 (ff, -40 C), and of run D22, a search in 0.094 ns steps from -0.5 to 1.0 ns at ss and -40 C, for comparison (ns).
 
@@ -243,7 +245,9 @@ The CI run of commit 558c322 on the CI machine was stopped at its limit of 7200 
 - The phase testbench limits its time step to 10 ps. Without a limit ngspice followed the 5 ps print step. The 10 ps limit moved no phase time or margin by more than 2.7 ps at tt and 85 C (run J3) or by more than 2.4 ps at ff and -40 C (run J5), against run H.
 - The offset search after a Q = 1 decision is a bench of its own, sense_q1, so that a run of the sense_offset row alone, as in the planted sense fault, simulates only the search from Q = 0 and the reads at 100 mV. A sample of the sense bench took 10 to 12 s and one of sense_q1 13 to 15 s at fs on a shared machine, with the same offset as run H in every sample compared (run J6).
 
-The routed controller makes a pattern run at tt 24 % longer than the synthesised one: 11505 time points against 10230, with 1068 transistors in the controller against 824 (runs J1 and J2, 27.7 and 22.3 minutes with five to six simulations on the machine). The rest of the increase from run C to run H came with the load on the machine. No CI run has measured the wall time after these changes yet.
+The routed controller makes a pattern run at tt 24 % longer than the synthesised one: 11505 time points against 10230, with 1068 transistors in the controller against 824 (runs J1 and J2, 27.7 and 22.3 minutes with five to six simulations on the machine). The rest of the increase from run C to run H came with the load on the machine.
+
+Run I, `.ci/run` on a clean clone of commit dd9012c with an empty HOME, took 5026 s (84 minutes) of wall time: about 140 s to build, run the tests and sign off the array, the rows of `signoff/flebit.toml` 4159 s and its three planted faults 731 s. Summed over their runs, the pattern runs took 11432 s (34 minutes at most), the input timing runs 5230 s (10 minutes at most), the phase runs 1920 s and the two sense benches 3411 s. This is within the CI machine's 7200 s and still more than the 30 minutes at which the benches must be made cheaper, so ci_wall_time stays in the pending list.
 
 ## 10 Runs
 
@@ -306,10 +310,15 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | J7 | phase deck of J5, rerun by ngspice with every node saved; CLK, RST_N, CE, WE, PRE_B, WL_EN, WEN_COL, SAE, A_R, D_R, the stand-in wordline and the data clock plotted and read | as J5 |
 | J8 | input timing deck of J4, rerun by ngspice with the waveforms of all 24 trials written; CLK, the inputs under test, PRE_B, WL_EN, WEN_COL, SAE, two bitline pairs, four wordlines, A_R0, D_R0, D_R1 and Q0 plotted and read, and one search again with the read register, its reset net and the sense window (design failure 4.12) | as J4 |
 | J9 | `signoff sim signoff/flebit.toml input_timing --corner ss,ff --at temp=85 -j 2`, and its ss deck rerun by ngspice with the waveforms of all 24 trials written and read, the read and write registers and their reset net among them | as J4, RST_N 2.5 ns ahead of the first edge |
+| J10 | overshoot deck of run H at ff, 1.32 V, -40 C, rerun by ngspice with every bitline, wordline and Q, SAE, PRE_B, WL_EN, WEN_COL, CE, WE and RST_N written, plotted and read | commit 447e9da; the deck is unchanged since |
+| J11 | the same for the clock-shape deck of run H at ss, 1.08 V, 85 C | as J10 |
+| J12 | the same for the energy deck of run H at tt | as J10 |
+| J13 | the same for the pattern deck of run H at ss, 1.08 V, -40 C | as J10 |
 | G | `.ci/run` on a clean clone with an empty HOME, stopped after the pattern runs passed their limit | commit a9b1e92 |
 | H | `.ci/run` on a clean clone with an empty HOME | commit 447e9da |
+| I | `.ci/run` on a clean clone with an empty HOME, 19:53 to 21:17 UTC | commit dd9012c |
 
-Runs E3 to E10 were made on 2026-12-25, and runs J1 to J9 on 2026-12-25 between 18:56 and 20:05 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
+Runs E3 to E10 were made on 2026-12-25, and runs J1 to J13 on 2026-12-25 between 18:56 and 22:00 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
