@@ -281,9 +281,16 @@ idle cycles.
 
 The clock_shape row runs a clock of 4 ns high and 4 ns low (8 ns period)
 through writes and reads of rows 15 and 14 with the data flipped in between,
-and checks every Q read, at every corner and both temperature ends. How far below 4 ns the macro still works is
-not stated: ``make clock_sweep`` sweeps both phases at ss and ff outside CI,
-and it was not run for this datasheet.
+and checks every Q read, at every corner and both temperature ends.
+``make clock_sweep``, outside CI, runs the same accesses with one phase
+shortened and the other held at 5 ns, from 4 ns down in steps of 0.5 ns to
+2 ns and of 0.25 ns below, at ss and ff and both temperature ends (run J14,
+routed controller, extracted array). At ss, 1.08 V every read was right with
+CLK 1.75 ns high and with CLK 1.75 ns low, at -40 C and at 85 C, and 1.5 ns
+gave 16 wrong bits high and 24 (-40 C) or 32 (85 C) low. At ff, 1.32 V every
+step passed, down to the last one of 1.0 ns. The 4 ns minimums of the timing
+table hold 2.25 ns over the slow corner's figures; sf and fs and a shortened
+phase with the other below 5 ns were not swept.
 
 The falling CLK to Q delay at tt agrees with the transistors within
 0.84 % in the model: 0.757 ns against 0.751 ns on the transistors with the

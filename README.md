@@ -314,11 +314,12 @@ Every figure above names the run that made it. Runs D and M are `signoff sim` ru
 | J11 | the same for the clock-shape deck of run H at ss, 1.08 V, 85 C | as J10 |
 | J12 | the same for the energy deck of run H at tt | as J10 |
 | J13 | the same for the pattern deck of run H at ss, 1.08 V, -40 C | as J10 |
+| J14 | `signoff sim scripts/clock_sweep.toml clock_sweep --corner ss,ff --at temp=-40,85 --out build/signoff/clock_sweep -j 4` (`make clock_sweep` with four cores), 72 minutes of wall time | commit 1fd87dc |
 | G | `.ci/run` on a clean clone with an empty HOME, stopped after the pattern runs passed their limit | commit a9b1e92 |
 | H | `.ci/run` on a clean clone with an empty HOME | commit 447e9da |
 | I | `.ci/run` on a clean clone with an empty HOME, 19:53 to 21:17 UTC | commit dd9012c |
 
-Runs E3 to E10 were made on 2026-12-25, and runs J1 to J13 on 2026-12-25 between 18:56 and 22:00 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
+Runs E3 to E10 were made on 2026-12-25, and runs J1 to J14 on 2026-12-25 between 18:56 and 22:33 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
 The corner crossings are recorded with their own runs in doc/crossings.rst.
 
