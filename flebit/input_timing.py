@@ -553,21 +553,24 @@ def array_lines():
 
 
 def block_lines():
-    """The macro's blocks on their own supplies, with the array replaced by array_lines()."""
-    lines = [f"V{stimulus.supply_net(block)} {stimulus.supply_net(block)} 0 {{vdd}}" for block in top.BLOCKS]
-    lines += [f"Vsense_bl sense_bl 0 {{vdd}}", f"Vsense_blb sense_blb 0 {{vdd - {SENSE_SPLIT_V:g}}}"]
+    """The macro's blocks as in stimulus.macro_lines(), with the array replaced by
+    array_lines() and the sense amplifiers on the fixed split."""
+    macro = stimulus.macro_lines()
+    supplies, body = macro[:len(top.BLOCKS)], macro[len(top.BLOCKS):]
+    if not all(line.startswith("Vvdd_") for line in supplies):
+        raise RuntimeError("input_timing: the macro lines do not start with the block supplies")
+    lines = supplies + ["Vsense_bl sense_bl 0 {vdd}", f"Vsense_blb sense_blb 0 {{vdd - {SENSE_SPLIT_V:g}}}"]
     replaced = set()
-    for line in top.body(stimulus.supply_net, "0"):
-        lower = line.lower()
-        if lower.startswith("xarray "):
+    for line in body:
+        if line.startswith("xarray "):
             lines += array_lines()
             replaced.add("array")
-        elif lower.startswith("xsense"):
-            name, _bl, _blb, rest = lower.split(" ", 3)
+        elif line.startswith("xsense"):
+            name, _bl, _blb, rest = line.split(" ", 3)
             lines.append(f"{name} sense_bl sense_blb {rest}")
             replaced.add("sense")
         else:
-            lines.append(line if line.startswith("*") else lower)
+            lines.append(line)
     if replaced != {"array", "sense"}:
         raise RuntimeError("input_timing: the macro's top level has no array or no sense amplifier to replace")
     return lines
