@@ -17,7 +17,7 @@ DECKS     := benches/pattern.sp benches/bitline.sp benches/energy.sp benches/lea
 export PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all netlists ctrl flow decks sim test pytest signoff margins300 march clean
+.PHONY: all netlists ctrl flow decks sim test pytest signoff cpu margins300 march clean
 
 all: netlists ctrl flow decks layout
 
@@ -121,6 +121,12 @@ signoff: all
 	signoff run $(CONFIG)
 
 test: all pytest signoff
+
+# CPU seconds of every run of the last sign-off, by bench, corner and planted fault
+CPU_RUNS ?= build/signoff/flebit_array build/signoff/flebit
+
+cpu:
+	$(PYTHON) -m flebit.cpu $(CPU_RUNS)
 
 # ------------------------------------------------------------------------------
 # Real-number model
