@@ -109,12 +109,12 @@ Cwordline      wl       0 20f
 * ------------------------------------------------------------------------------
 
 .options method=gear reltol=1e-4
-* The time step is held under 10 ps. Without a limit it followed the 5 ps print
-* step. The 10 ps limit moved no phase time or margin by more than 2.7 ps against
-* run H at tt and 85 C (run J3), nor by more than 2.4 ps at ff and -40 C (run J5).
+* The step is left to the truncation error under reltol 1e-4, with a 100 ps
+* ceiling for the idle tail. Against a 10 ps limit no phase time or margin moved
+* by more than 1.2 ps at ff and -40 C, for a third of the CPU time (run K1).
 .save v(clk) v(pre_b) v(wl_en) v(wen_col) v(sae) v(a_r0) v(a_r1) v(a_r2) v(a_r3)
 + v(d_r0) v(d_r1) v(d_r14) v(y1) v(y2) v(wl) v(xdut.data_clock)
-.tran 5p 60n 0 10p
+.tran 100p 60n 0 100p
 
 * ------------------------------------------------------------------------------
 * Write cycle
