@@ -87,65 +87,88 @@ SEARCH_INTRO = """\
 * ------------------------------------------------------------------------------
 * Offset search
 * ------------------------------------------------------------------------------
-* Each step is one run from reset. Steps 0 and 1 confirm that the ends of the
-* range decide each way, steps 2 to 13 bisect, and steps 14 and 15 repeat the
-* decision 0.5 mV either side of the result, which also shows that the
-* mismatch draw held through every reset. A step counts only when one
-* StrongARM output is below 10 % and the other above 90 % of the supply just
-* before SAE falls, and Q agrees after SAE has fallen.
+* Each step is one run from reset. Steps 0 to 9 bisect the split from -80 to
+* +80 mV. An end of that range that no step has moved is then run to show that
+* it decides its own way, and two steps repeat the decision 0.5 mV either side
+* of the result, which also shows that the mismatch draw held through every
+* reset. A step counts once one StrongARM output is below 10 % and the other
+* above 90 % of the supply with Q agreeing, and the run stops there. A step that
+* has not decided when SAE is about to fall stops the search.
 """
 
+# Bisections, then the untested ends and the two repeats
+BISECTIONS = 10
+LAST_STEP = BISECTIONS + 4
+
 # One pass of the search, up to the run of a trial
-SEARCH_START = """\
+SEARCH_START = f"""\
 set low = -0.08
 set high = 0.08
+let low_moved = 0
+let high_moved = 0
 let step = 0
-while step < 16
+while step < {LAST_STEP}
   let expected = -1
-  if step = 0
-    set trial = $low
-    let expected = 0
-  end
-  if step = 1
-    set trial = $high
-    let expected = 1
-  end
-  if step > 1
+  let skip = 0
+  if step < {BISECTIONS}
     let middle = ($low + $high) / 2
     set trial = "$&middle"
   end
-  if step = 14
+  if step = {BISECTIONS}
+    set trial = $low
+    let expected = 0
+    let skip = low_moved
+  end
+  if step = {BISECTIONS + 1}
+    set trial = $high
+    let expected = 1
+    let skip = high_moved
+  end
+  if step = {BISECTIONS + 2}
     let below = ($low + $high) / 2 - 0.0005
     set trial = "$&below"
     let expected = 0
   end
-  if step = 15
+  if step = {BISECTIONS + 3}
     let above = ($low + $high) / 2 + 0.0005
     set trial = "$&above"
     let expected = 1
   end
+  let this_step = step
+  let step = step + 1
+  if skip > 0
+    continue
+  end
 
-  * The search steps are limited to 7.5 ps instead of 5 ps. This took a
-  * quarter off the CPU time of a sample and moved no offset by more than
-  * 0.08 mV over 30 samples at fs and at ss. A 10 ps limit moved offsets
-  * by up to 0.12 mV, and q_glitch_mv by 5 %, so the reads at 100 mV keep
-  * 5 ps.
+  * The search steps are limited to 7.5 ps. A 5 ps limit moved no offset by
+  * more than 0.08 mV over 30 samples at fs and at ss, and a 10 ps limit by up
+  * to 0.12 mV.
 """
 
-# The run of a trial: from reset (history 0), or after a read of Q = 1 (history 1)
+# Steps stop at the decision, so each needs its probes saved and its stops set
+# again after reset, which clears both.
+STOPS = [
+    'delete all',
+    'save v(q) v(xdut.set_n) v(xdut.clear_n)',
+    'stop{after} when v(q) > $high_v when v(xdut.clear_n) > $high_v when v(xdut.set_n) < $low_v',
+    'stop{after} when v(q) < $low_v when v(xdut.set_n) > $high_v when v(xdut.clear_n) < $low_v',
+]
+
+# The run of a trial: from reset (history 0), or after a read of Q = 1 (history 1),
+# each ending 0.1 ns before its SAE falls
 TRIAL_RUN = {
     0: [
         'alterparam split1 = $trial',
         'reset',
-        'tran 5p 4.8n 0 7.5p',
-        'let before_fall = time lt 3.9e-9',
+        *[line.format(after='') for line in STOPS],
+        'tran 5p 3.9n 0 7.5p',
     ],
     1: [
         'alterparam split1 = 0.1',
         'alterparam split2 = $trial',
         'reset',
-        'tran 5p 9.4n 0 7.5p',
-        'let before_fall = time lt 8.9e-9',
+        *[line.format(after=' when time > 5.9e-9') for line in STOPS],
+        'tran 5p 8.9n 0 7.5p',
         'let first_read = time lt 5.9e-9',
         'let q_first = v(q)[mean(first_read) * length(time)]',
         'if q_first < high_rail',
@@ -157,10 +180,10 @@ TRIAL_RUN = {
 
 # Decision of a trial and the bisection, to the end of the search
 SEARCH_END = """\
-  let fall_index = mean(before_fall) * length(before_fall)
-  let set_level = v(xdut.set_n)[fall_index]
-  let clear_level = v(xdut.clear_n)[fall_index]
-  let q_level = v(q)[length(time) - 1]
+  let last = length(time) - 1
+  let set_level = v(xdut.set_n)[last]
+  let clear_level = v(xdut.clear_n)[last]
+  let q_level = v(q)[last]
 
   let decision = -1
   if set_level < low_rail
@@ -178,29 +201,28 @@ SEARCH_END = """\
     end
   end
   if decision < 0
-    echo "sense: no decision at split $trial V after Q = $&history (set_n $&set_level, clear_n $&clear_level, Q $&q_level)"
+    echo "sense: no decision at split $trial V after Q = $&history before SAE fell (set_n $&set_level, clear_n $&clear_level, Q $&q_level)"
     quit 1
   end
   if expected > -1
     if decision <> expected
-      echo "sense: step $&step decided $&decision at split $trial V after Q = $&history, expected $&expected"
+      echo "sense: step $&this_step decided $&decision at split $trial V after Q = $&history, expected $&expected"
       quit 1
     end
   end
 
-  if step > 1
-    if step < 14
-      if decision > 0
-        set high = $trial
-      else
-        set low = $trial
-      end
+  if this_step < {bisections}
+    if decision > 0
+      set high = $trial
+      let high_moved = 1
+    else
+      set low = $trial
+      let low_moved = 1
     end
   end
   destroy all
-  let step = step + 1
 end
-"""
+""".replace("{bisections}", str(BISECTIONS))
 
 # The figure of each search
 FIGURE = {
@@ -216,6 +238,8 @@ READS = """\
 * Q rises, holds 1, is cleared by RST_N, holds 0, rises and falls. The holds
 * are read against the opposite split, so the dip of the losing StrongARM
 * output has to stay away from the latch.
+delete all
+save v(q) v(sae) v(bl) i(vdut)
 alterparam split1 = 0.1
 alterparam split2 = 0.1
 alterparam split3 = -0.1
@@ -281,6 +305,7 @@ def deck_text(history=0):
              "* Generated by the flebit package (flebit/sense.py); edit the generator, not this file.",
              "", NETLIST.rstrip(), "", ".control", SEARCH_INTRO.rstrip(), "*", *HISTORY_NOTE[history],
              "let low_rail = 0.1 * supply", "let high_rail = 0.9 * supply", f"let history = {history}",
+             'set low_v = "$&low_rail"', 'set high_v = "$&high_rail"',
              SEARCH_START.rstrip(), *stimulus.indented(TRIAL_RUN[history]), "", SEARCH_END.rstrip(), "",
              *FIGURE[history]]
     if history == 0:

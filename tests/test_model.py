@@ -207,6 +207,28 @@ def test_bad_supply_fails(monkeypatch, tmp_path):
 
 def test_unknown_verb_is_refused():
     assert model.main(["simulate"]) == 2
+    assert model.main(["blocks", "extra"]) == 2
+
+
+def test_blocks_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["blocks"]) == 1
+    assert "run through signoff" in capsys.readouterr().err
+
+
+MEASURED = {"cell_i": [50e-6], "bitline_c": [17e-15], "sense_offset": -1e-3, "write_trip_v": 0.45,
+            "driver_low_v": 0.02}
+MODEL_READ = {"clock_to_data_ns": 0.76, "access_ns": 5.76, "split_ns": 1.2}
+
+
+def test_transistor_figures_only_with_the_transistor_read():
+    blocks = dict(model.figures(MEASURED, MODEL_READ))
+    assert blocks["sense_offset_mv"] == pytest.approx(-1.0)
+    assert not {"transistor_clock_to_data_ns", "clock_to_data_error_pct"} & set(blocks)
+    both = dict(model.figures(MEASURED, MODEL_READ, {"clock_to_data": 0.8e-9, "access": 5.8e-9}))
+    assert both["clock_to_data_error_pct"] == pytest.approx(5.0)
+    assert both["transistor_access_ns"] == pytest.approx(5.8)
 
 
 def test_keep_without_a_run_fails(tmp_path):
