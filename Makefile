@@ -12,7 +12,8 @@ CELLS     := flebit_halfcell flebit_precharge flebit_write_driver \
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 DECKS     := benches/pattern.sp benches/bitline.sp benches/energy.sp benches/leakage.sp \
              benches/overshoot.sp benches/clock_shape.sp benches/clock_sweep.sp \
-             benches/march.sp benches/input_timing.sp benches/sense.sp benches/sense_q1.sp
+             benches/march.sp benches/input_timing.sp benches/input_timing_search.sp \
+             benches/sense.sp benches/sense_q1.sp
 
 export PDK_ROOT
 export TMPDIR := /tmp
@@ -106,6 +107,9 @@ benches/clock_sweep.sp: flebit/clock_shape.py flebit/stimulus.py flebit/top.py
 benches/sense_q1.sp: flebit/sense.py flebit/stimulus.py flebit/top.py
 	$(PYTHON) -m flebit.sense q1 $@
 
+benches/input_timing_search.sp: flebit/input_timing_search.py flebit/input_timing.py flebit/stimulus.py flebit/top.py
+	$(PYTHON) -m flebit.input_timing_search deck $@
+
 # ------------------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------------------
@@ -190,3 +194,11 @@ crossings: all
 
 clock_sweep: all
 	signoff sim scripts/clock_sweep.toml clock_sweep --corner ss,ff --at temp=-40,85 --out build/signoff/clock_sweep -j $(JOBS)
+
+# Setup and hold search of every input at the slow and fast corners, outside
+# CI, which judges the inputs by trials at the limits; the search figures are
+# recorded in the datasheet.
+.PHONY: input_timing
+
+input_timing: all
+	signoff sim scripts/input_timing_search.toml input_timing_search --corner ss,ff --at temp=-40,85 --out build/signoff/input_timing_search -j $(JOBS)

@@ -1,12 +1,15 @@
 # ==============================================================================
-# input_timing.py  setup and hold search deck of the inputs
+# input_timing.py  setup and hold trials of the inputs at their limits
 # ==============================================================================
 """Write the input timing deck: python3 -m flebit.input_timing deck benches/input_timing.sp
 
-Each search clocks the controller twice from reset. The first edge sets the
-registers to a known state and the second is the edge under test, at which one
-or more sources change at a trial offset. Sources that change at the same time
-drive different registers, so each keeps its own bisection in the same runs.
+The deck clocks the controller through a fixed schedule of edges from reset.
+After the first edge every edge is a trial, at which one input kind (all of A,
+all of D, WE or CE) changes at its setup or hold limit, A and D side by side.
+A reference run with every input 1.0 ns from its edge comes first. It gives
+each judged node's crossing for the push-out rule and each pin's delay from its
+source, from which the trial run places every trial by the time between the
+50 % crossings of the input and CLK at the pins.
 
 Every input is captured inside the routed controller, and every judged node is
 a controller output, so the deck simulates the controller with the blocks that
@@ -24,53 +27,50 @@ from flebit import stimulus, top
 from flebit.stimulus import BITS, WORDS
 
 # ------------------------------------------------------------------------------
-# Timing of one run (ns)
+# Limits and placement (ns)
 # ------------------------------------------------------------------------------
 
-# The first cycle only sets the registers, so it is cut to 6 ns to shorten
-# every run. The cycle under test keeps the 5 ns high phase. RST_N rises
-# 2.5 ns ahead of the first edge, as in the whole-macro decks: the routed
-# controller's reset buffers take about 0.9 ns at ss and 85 C, and with 1.0 ns
-# the read and write registers stayed in reset through the first edge (run J8,
-# design failure 4.12).
+SETUP, HOLD = 1, 2
+LIMIT_NS = {SETUP: 0.7, HOLD: 0.5}
+
+# Each trial is aimed this far inside its limit, because a pin's delay in the
+# trial can differ by a picosecond or two from the reference run's.
+AIM_INSIDE_NS = 0.005
+
+# Every input of the reference run changes this far from its edge, between the
+# 50 % points of the input's and CLK's sources.
+RELAXED_NS = 1.0
+
+# A pin must cross within this time of its source, or the deck stops.
+PIN_DELAY_MAX_NS = 0.5
+
+# A register or phase output that must change may cross at most this much later
+# than in the reference run at the same edge, so that a slow capture counts as a
+# miss. Each node is held to its own crossing.
+PUSH_OUT = 1.1
+
+# ------------------------------------------------------------------------------
+# Timing of the run (ns)
+# ------------------------------------------------------------------------------
+
+# RST_N rises 2.5 ns ahead of the first edge, as in the whole-macro decks: the
+# routed controller's reset buffers take about 0.9 ns at ss and 85 C, and with
+# 1.0 ns the read and write registers stayed in reset through the first edge
+# (run J8, design failure 4.12). The first cycle only sets the registers, so it
+# is cut to 6 ns.
 RESET_RELEASE_NS = 0.5
 RESET_RECOVERY_NS = 2.5
 FIRST_EDGE_NS = RESET_RELEASE_NS + RESET_RECOVERY_NS
 FIRST_HIGH_NS = 3.0
-TEST_EDGE_NS = FIRST_EDGE_NS + 2 * FIRST_HIGH_NS
-MID_CYCLE_NS = FIRST_EDGE_NS + FIRST_HIGH_NS / 2
+HIGH_NS = 5.0
+LOW_NS = 5.0
 SAMPLE_AFTER_NS = 4.6
 SENSE_FROM_NS = 4.9
-STOP_NS = TEST_EDGE_NS + 5.8
-MAX_STEP_NS = 0.1
+TAIL_NS = 5.8
 
-# ------------------------------------------------------------------------------
-# Search
-# ------------------------------------------------------------------------------
-
-STEADY, SETUP, HOLD = 0, 1, 2
-
-# Offset of a source from the edge under test (ns), positive on the relaxed side.
-# Each search first runs every source at the relaxed end, then bisects a window
-# below it. The figure is that of the closest passing trial, so an edge below
-# the window reports the lowest trial and one above the highest trial reports
-# the relaxed end.
-RELAXED_NS = 1.0
-SETUP_WINDOW_NS = (0.0, 0.8)
-HOLD_WINDOW_NS = (-0.1, 0.7)
-
-# One run takes half a minute or more on the whole macro, so the searches are
-# kept short. The address and data search judges eight sources in each run and
-# takes three bisections (0.1 ns), the CE and WE setup searches take two
-# (0.2 ns), and the CE and WE hold searches one, a single trial at 0.3 ns,
-# because their edges lie near zero.
-ADDRESS_DATA_BISECTIONS = 3
-CONTROL_BISECTIONS = {SETUP: 2, HOLD: 1}
-
-# A register or phase output that must change may cross at most this much later
-# than at the relaxed end, so that a slow capture counts as a miss. Each node is
-# held to its own crossing, so a late register is not hidden by a later phase.
-PUSH_OUT = 1.1
+# Step limit. At ss and -40 C every judged crossing with 0.5 ns lay within
+# 7.7 ps of a run with 0.1 ns, and each run took a quarter less CPU time.
+MAX_STEP_NS = 0.5
 
 # ------------------------------------------------------------------------------
 # Loads in place of the array
@@ -84,158 +84,235 @@ NETLISTS = ["../spice/flebit_decoder.spice", "../build/flow/flebit_ctrl_routed.s
 BITLINE_FF = 17.0
 
 # Wordline capacitance, fF: an estimate of 32 access gates and the wire across
-# 16 cells. It loads only the row drivers, whose outputs no search judges.
+# 16 cells. It loads only the row drivers, whose outputs no trial judges.
 WORDLINE_FF = 10.0
 
 # Split that the sense amplifiers read on every read, V
 SENSE_SPLIT_V = 0.1
 
-INPUTS = ("a", "d", "we", "ce")
-GROUPS = 4
+# ------------------------------------------------------------------------------
+# Inputs and judged nodes
+# ------------------------------------------------------------------------------
 
-# Sources: CE, WE, one for each address bit and one for each group of four data bits
-SOURCES = ("ce", "we", "a0", "a1", "a2", "a3") + tuple(f"d_group{group}" for group in range(GROUPS))
+KINDS = ("a", "d", "we", "ce")
+PINS = {"a": [f"a{bit}" for bit in range(4)], "d": [f"d{bit}" for bit in range(BITS)], "we": ["we"], "ce": ["ce"]}
+PIN_LIST = [pin for kind in KINDS for pin in PINS[kind]]
 NODES = ([f"a_r{bit}" for bit in range(4)] + [f"d_r{bit}" for bit in range(BITS)]
          + ["pre_b", "wl_en", "wen_col"])
 
-
-# Owner index of a node that counts for every test of its search
-SHARED = len(SOURCES)
-
-
-def data_pins(source):
-    """The D pins of a data group: group g drives bits g, g + 4, g + 8 and g + 12."""
-    group = int(source.removeprefix("d_group"))
-    return [group + GROUPS * step for step in range(BITS // GROUPS)]
+# Judging slots: a node counts for the A or D trial of its edge, and otherwise
+# for every trial there
+SLOT_A, SLOT_D, SLOT_SHARED = 0, 1, 2
 
 
-def pin_of(source):
-    """The pin at which a source's edge is timed."""
-    if source.startswith("d_group"):
-        return f"d{data_pins(source)[0]}"
-    return source
-
-
-def input_of(source):
-    if source.startswith("d_group"):
-        return "d"
-    if source.startswith("a"):
+def node_kind(node):
+    if node.startswith("a_r"):
         return "a"
-    return source
+    if node.startswith("d_r"):
+        return "d"
+    return None
+
+
+def role_name(role):
+    return {SETUP: "setup", HOLD: "hold"}[role]
+
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Edge:
+    """Levels of CE, WE, A (every bit) and D (every bit) at an edge, and its trials.
+
+    trials holds (kind, SETUP or HOLD). A setup trial moves the change into the
+    edge, a hold trial the change after it, towards the next edge's level.
+    """
+    ce: int
+    we: int
+    a: int
+    d: int
+    trials: tuple = ()
+
+    def level(self, kind):
+        return getattr(self, kind)
+
+    def write(self):
+        return self.ce & self.we
+
+    def read(self):
+        return self.ce & (1 - self.we)
+
+    def role(self, kind):
+        return dict(self.trials).get(kind)
+
+
+# Every setup and hold trial of every kind in both directions, one after another.
+# CE and WE each stand alone at their edges. The data register holds a value
+# other than D at every CE and WE trial, so that a write changes it and a late
+# or leaking data clock shows at the other edges.
+SCHEDULE = (
+    #    CE WE A  D
+    Edge(0, 1, 0, 0),
+    Edge(1, 1, 0, 1, (("ce", SETUP),)),
+    Edge(0, 1, 0, 0, (("ce", SETUP),)),
+    Edge(1, 1, 0, 0, (("ce", HOLD),)),
+    Edge(0, 1, 0, 1, (("ce", HOLD),)),
+    Edge(1, 0, 0, 1, (("we", SETUP),)),
+    Edge(1, 1, 0, 1, (("we", SETUP),)),
+    Edge(1, 1, 1, 0, (("a", SETUP), ("d", SETUP))),
+    Edge(1, 1, 0, 1, (("a", SETUP), ("d", SETUP))),
+    Edge(1, 1, 1, 0, (("a", HOLD), ("d", HOLD))),
+    Edge(1, 1, 0, 1, (("a", HOLD), ("d", HOLD))),
+    Edge(1, 0, 1, 0, (("we", HOLD),)),
+    Edge(1, 1, 1, 0, (("we", HOLD),)),
+)
 
 
 @dataclasses.dataclass(frozen=True)
-class Search:
-    """Levels of every source at the two edges, and the sources under test.
+class Trial:
+    kind: str
+    role: int
+    edge: int
+    level: int  # level after the timed change, so 1 for a rising one
 
-    levels maps each source to (first, edge); tests maps a source under test to
-    SETUP or HOLD. A source under hold test returns to its first level after the
-    edge under test. bisections counts the trials after the relaxed end.
-    """
-    name: str
-    levels: dict
-    tests: dict
-    bisections: int = 1
+    def name(self):
+        direction = "rise" if self.level else "fall"
+        return f"{self.kind} {role_name(self.role)} {direction}"
 
-    def __post_init__(self):
-        if set(self.levels) != set(SOURCES):
-            raise ValueError(f"search {self.name}: levels must cover {', '.join(SOURCES)}")
-        for source, pair in self.levels.items():
-            if len(pair) != 2 or any(level not in (0, 1) for level in pair):
-                raise ValueError(f"search {self.name}: levels of {source} must be two of 0 and 1")
-        if not self.tests:
-            raise ValueError(f"search {self.name}: no source under test")
-        for source, kind in self.tests.items():
-            if source not in SOURCES or kind not in (SETUP, HOLD):
-                raise ValueError(f"search {self.name}: bad test {source}={kind}")
-            first, edge = self.levels[source]
-            if first == edge:
-                raise ValueError(f"search {self.name}: {source} is under test but does not change at the edge")
-        if self.bisections < 1:
-            raise ValueError(f"search {self.name}: at least one bisection is needed")
-        control = [source for source in ("ce", "we") if source in self.tests]
-        if control and len(self.tests) > 1:
-            raise ValueError(f"search {self.name}: CE or WE under test must be the only source under test")
 
-    def role(self, source):
-        return self.tests.get(source, STEADY)
+def next_level(schedule, index, kind):
+    """The level of a kind after an edge: the next edge's, or the opposite one after a last hold trial."""
+    if index + 1 < len(schedule):
+        return schedule[index + 1].level(kind)
+    return 1 - schedule[index].level(kind) if schedule[index].role(kind) == HOLD else schedule[index].level(kind)
 
-    def window(self, source):
-        """Bisection window of a source under test, or (0, 0) for a steady one."""
-        return {SETUP: SETUP_WINDOW_NS, HOLD: HOLD_WINDOW_NS}.get(self.role(source), (0, 0))
 
-    def after(self, source):
-        first, edge = self.levels[source]
-        return 1 - edge if self.role(source) == HOLD else edge
+def data_before(schedule):
+    """Data register before each edge; reset clears it."""
+    held, before = 0, []
+    for edge in schedule:
+        before.append(held)
+        if edge.write():
+            held = edge.d
+    return before
 
-    def owner(self, node):
-        """The source under test that a node belongs to, or None where it counts for every test."""
-        if node.startswith("a_r") and f"a{node[3:]}" in self.tests:
-            return f"a{node[3:]}"
-        if node.startswith("d_r"):
-            source = f"d_group{int(node[3:]) % GROUPS}"
-            if source in self.tests:
-                return source
-        return None
 
-    def expected(self):
-        """Level of each node before the edge under test and at the sample point, and the sense pulse."""
-        def level(source, which):
-            return self.levels[source][which]
+def trials(schedule=SCHEDULE):
+    found = []
+    for index, edge in enumerate(schedule):
+        for kind, role in edge.trials:
+            level = edge.level(kind) if role == SETUP else next_level(schedule, index, kind)
+            found.append(Trial(kind, role, index, level))
+    return found
 
-        def data(which):
-            word = 0
-            for source in SOURCES:
-                if source.startswith("d_group"):
-                    for bit in data_pins(source):
-                        word |= level(source, which) << bit
-            return word
 
-        first_write = level("ce", 0) & level("we", 0)
-        edge_write = level("ce", 1) & level("we", 1)
-        edge_read = level("ce", 1) & (1 - level("we", 1))
-        data_before = data(0) if first_write else 0
-        data_after = data(1) if edge_write else data_before
+def check_schedule(schedule=SCHEDULE):
+    """Raise ValueError unless the schedule holds every trial once, each judged as it must be."""
+    if not schedule or schedule[0].trials:
+        raise ValueError("schedule: the first edge only sets the registers and holds no trial")
+    held = data_before(schedule)
+    for index, edge in enumerate(schedule):
+        for kind in KINDS:
+            if edge.level(kind) not in (0, 1):
+                raise ValueError(f"schedule edge {index}: {kind} must be 0 or 1")
+        kinds = [kind for kind, _role in edge.trials]
+        if len(set(kinds)) != len(kinds) or any(kind not in KINDS for kind in kinds):
+            raise ValueError(f"schedule edge {index}: each kind takes one trial at an edge")
+        if any(role not in (SETUP, HOLD) for _kind, role in edge.trials):
+            raise ValueError(f"schedule edge {index}: a trial is a setup or a hold")
+        if ("ce" in kinds or "we" in kinds) and len(kinds) > 1:
+            raise ValueError(f"schedule edge {index}: CE and WE trials stand alone")
+        if "ce" in kinds and not edge.we:
+            raise ValueError(f"schedule edge {index}: CE is tried with WE high")
+        if "we" in kinds and not edge.ce:
+            raise ValueError(f"schedule edge {index}: WE is tried with CE high")
+        if ("ce" in kinds or "we" in kinds) and edge.d == held[index]:
+            raise ValueError(f"schedule edge {index}: D must differ from the data register at a CE or WE trial")
+        previous = schedule[index - 1] if index else None
+        for kind, role in edge.trials:
+            if kind == "d":
+                if not edge.write() or edge.d == held[index]:
+                    raise ValueError(f"schedule edge {index}: a D trial needs a write that changes the data register")
+            elif edge.level(kind) == previous.level(kind):
+                raise ValueError(f"schedule edge {index}: {kind} must change the register at its trial")
+            if role == SETUP:
+                if edge.level(kind) == previous.level(kind):
+                    raise ValueError(f"schedule edge {index}: {kind} does not change ahead of its setup trial")
+                if previous.role(kind) == HOLD:
+                    raise ValueError(f"schedule edge {index}: the change into the edge is the hold trial before")
+            elif next_level(schedule, index, kind) == edge.level(kind):
+                raise ValueError(f"schedule edge {index}: {kind} does not change after its hold trial")
+        for kind in KINDS:
+            if previous and previous.role(kind) == HOLD and edge.level(kind) == previous.level(kind):
+                raise ValueError(f"schedule edge {index}: {kind} must take the level of its hold trial")
+    covered = [(trial.kind, trial.role, trial.level) for trial in trials(schedule)]
+    wanted = [(kind, role, level) for kind in KINDS for role in (SETUP, HOLD) for level in (1, 0)]
+    if sorted(covered) != sorted(wanted):
+        raise ValueError("schedule: every kind needs one setup and one hold trial in each direction")
 
+
+def expected(schedule=SCHEDULE):
+    """Level of every node before and after each edge, and whether SAE pulses after it."""
+    held = data_before(schedule)
+    levels = []
+    for index, edge in enumerate(schedule):
         before, after = {}, {}
+        address_before = schedule[index - 1].a if index else 0
         for bit in range(4):
-            before[f"a_r{bit}"] = level(f"a{bit}", 0)
-            after[f"a_r{bit}"] = level(f"a{bit}", 1)
+            before[f"a_r{bit}"], after[f"a_r{bit}"] = address_before, edge.a
         for bit in range(BITS):
-            before[f"d_r{bit}"] = data_before >> bit & 1
-            after[f"d_r{bit}"] = data_after >> bit & 1
+            before[f"d_r{bit}"] = held[index]
+            after[f"d_r{bit}"] = edge.d if edge.write() else held[index]
         for node in ("pre_b", "wl_en", "wen_col"):
             before[node] = 0
-        after["pre_b"] = after["wl_en"] = level("ce", 1)
-        after["wen_col"] = edge_write
-        return before, after, edge_read
-
-
-def steady(ce, we, address=(0b0011, 0b1100), data=(0b0101, 0b1010)):
-    """Levels with CE and WE as given, address and data groups changing mid-cycle."""
-    levels = {"ce": ce, "we": we}
-    for bit in range(4):
-        levels[f"a{bit}"] = (address[0] >> bit & 1, address[1] >> bit & 1)
-    for group in range(GROUPS):
-        levels[f"d_group{group}"] = (data[0] >> group & 1, data[1] >> group & 1)
+        after["pre_b"] = after["wl_en"] = edge.ce
+        after["wen_col"] = edge.write()
+        levels.append((before, after, edge.read()))
     return levels
 
 
-def searches():
-    # Address and data bits are tested side by side in writes, one direction of
-    # each kind on each address bit and data group.
-    both = steady((1, 1), (1, 1), address=(0b1010, 0b0101), data=(0b1010, 0b0101))
-    address_data = Search("address and data", both,
-                          {"a0": SETUP, "a1": SETUP, "a2": HOLD, "a3": HOLD,
-                           "d_group0": SETUP, "d_group1": SETUP, "d_group2": HOLD, "d_group3": HOLD},
-                          bisections=ADDRESS_DATA_BISECTIONS)
-    found = [address_data]
-    for source, other in (("ce", "we"), ("we", "ce")):
-        for kind, kind_name in ((SETUP, "setup"), (HOLD, "hold")):
-            for first, edge, direction in ((0, 1, "rise"), (1, 0, "fall")):
-                levels = steady((first, edge), (1, 1)) if source == "ce" else steady((1, 1), (first, edge))
-                found.append(Search(f"{source} {kind_name} {direction}", levels, {source: kind},
-                                    bisections=CONTROL_BISECTIONS[kind]))
+def edge_times(schedule=SCHEDULE):
+    """Start of each rising CLK ramp (ns)."""
+    times = [FIRST_EDGE_NS]
+    for index in range(1, len(schedule)):
+        times.append(FIRST_EDGE_NS + 2 * FIRST_HIGH_NS + (index - 1) * (HIGH_NS + LOW_NS))
+    return times
+
+
+def stop_ns(schedule=SCHEDULE):
+    return edge_times(schedule)[-1] + TAIL_NS
+
+
+@dataclasses.dataclass(frozen=True)
+class Change:
+    kind: str
+    start: float  # start of the source ramp in the reference run (ns)
+    level: int
+    trial: int  # index of the trial that times it, or -1
+
+
+def changes(schedule=SCHEDULE):
+    """Every source change. Inputs start low in reset, and each change sits RELAXED_NS from its edge."""
+    times = edge_times(schedule)
+    half = stimulus.EDGE_NS / 2
+    trial_list = trials(schedule)
+    numbers = {(trial.edge, trial.kind): number for number, trial in enumerate(trial_list)}
+    found = []
+    for kind in KINDS:
+        level = 0
+        for index, edge in enumerate(schedule):
+            if edge.level(kind) != level:
+                if index and schedule[index - 1].role(kind) == HOLD:
+                    centre, number = times[index - 1] + half + RELAXED_NS, numbers[(index - 1, kind)]
+                else:
+                    centre = times[index] + half - RELAXED_NS
+                    number = numbers[(index, kind)] if edge.role(kind) == SETUP else -1
+                found.append(Change(kind, centre - half, edge.level(kind), number))
+                level = edge.level(kind)
+        last = len(schedule) - 1
+        if schedule[last].role(kind) == HOLD:
+            found.append(Change(kind, times[last] + RELAXED_NS, 1 - level, numbers[(last, kind)]))
     return found
 
 
@@ -243,301 +320,349 @@ def searches():
 # Deck
 # ------------------------------------------------------------------------------
 
-def compose_number(value):
-    """A compose entry. A negative one is bracketed, because compose reads "0 -0.1" as a difference."""
-    return f"({value:g})" if value < 0 else f"{value:g}"
+def compose(name, entries):
+    """A compose line. A negative entry is bracketed, because compose reads "0 -0.1" as a difference."""
+    def number(value):
+        return f"({value:g})" if value < 0 else f"{value:g}"
+    return f"compose {name} values " + " ".join(number(entry) for entry in entries)
 
 
-def tables(search_list):
-    """compose lines holding every search's source levels and node expectations."""
-    role, first, edge, after, window_low, window_high = [], [], [], [], [], []
-    node_before, node_after, node_owner, sense, runs = [], [], [], [], []
-    for search in search_list:
-        runs.append(search.bisections + 1)
-        for source in SOURCES:
-            role.append(search.role(source))
-            window_low.append(compose_number(search.window(source)[0]))
-            window_high.append(compose_number(search.window(source)[1]))
-            first.append(search.levels[source][0])
-            edge.append(search.levels[source][1])
-            after.append(search.after(source))
-        before, expected_after, read = search.expected()
+def tables(schedule=SCHEDULE):
+    trial_list = trials(schedule)
+    change_list = changes(schedule)
+    slots = {"a": SLOT_A, "d": SLOT_D}
+    node_before, node_after, node_slot, read = [], [], [], []
+    for index, (before, after, sense) in enumerate(expected(schedule)):
         for node in NODES:
-            owner = search.owner(node)
             node_before.append(before[node])
-            node_after.append(expected_after[node])
-            node_owner.append(SHARED if owner is None else SOURCES.index(owner))
-        sense.append(read)
-    vectors = {"source_role": role, "source_first": first, "source_edge": edge, "source_after": after,
-               "node_before": node_before, "node_after": node_after, "node_owner": node_owner,
-               "search_sense": sense, "search_runs": runs, "window_low": window_low, "window_high": window_high,
-               "source_input": [INPUTS.index(input_of(source)) for source in SOURCES]}
-    return [f"compose {name} values " + " ".join(str(entry) for entry in entries)
-            for name, entries in vectors.items()]
+            node_after.append(after[node])
+            kind = node_kind(node)
+            node_slot.append(slots[kind] if kind and schedule[index].role(kind) else SLOT_SHARED)
+        read.append(sense)
+    trial_change = [next(number for number, change in enumerate(change_list) if change.trial == index)
+                    for index in range(len(trial_list))]
+    vectors = {
+        "edge_time": edge_times(schedule), "edge_read": read,
+        "node_before": node_before, "node_after": node_after, "node_slot": node_slot,
+        "trial_kind": [KINDS.index(trial.kind) for trial in trial_list],
+        "trial_role": [trial.role for trial in trial_list],
+        "trial_edge": [trial.edge for trial in trial_list],
+        "trial_level": [trial.level for trial in trial_list],
+        "trial_slot": [slots.get(trial.kind, SLOT_SHARED) for trial in trial_list],
+        "trial_change": trial_change,
+        "change_kind": [KINDS.index(change.kind) for change in change_list],
+        "change_start": [change.start for change in change_list],
+        "change_level": [change.level for change in change_list],
+        "change_trial": [change.trial for change in change_list],
+        "pin_kind": [KINDS.index(kind) for kind in KINDS for _pin in PINS[kind]],
+    }
+    return [compose(name, entries) for name, entries in vectors.items()]
 
 
 def crossing_lines(result, signal, index):
-    """Control lines that set result to the VDD/2 crossing of signal between samples index - 1 and index."""
+    """Control lines that set result (ns) to the VDD/2 crossing of signal between samples index - 1 and index."""
     return [
         f"let fraction = (half - {signal}[{index} - 1]) / ({signal}[{index}] - {signal}[{index} - 1])",
-        f"let {result} = time[{index} - 1] + fraction * (time[{index}] - time[{index} - 1])",
+        f"let {result} = ns[{index} - 1] + fraction * (ns[{index}] - ns[{index} - 1])",
     ]
 
 
 def waveform_lines():
-    """Control lines that load every source's PWL for the trial of this run."""
+    """Control lines that load every source's PWL with the trial changes at change_at."""
     edge = stimulus.EDGE_NS
-    lines = [
+    return [
         "let source = 0",
         "foreach name $sources",
-        "  let at = search * source_count + source",
-        "  let role = source_role[at]",
-        f"  let change = {MID_CYCLE_NS:g}",
-        f"  let back = {STOP_NS + 1:g}",
-        "  if role = 1",
-        f"    let change = {TEST_EDGE_NS:g} - trial[source] - {edge / 2:g}",
-        "    let change_at[source] = change",
+        "  let count = 0",
+        "  let change = 0",
+        "  while change < length(change_kind)",
+        "    if change_kind[change] = source",
+        "      let count = count + 1",
+        "    end",
+        "    let change = change + 1",
         "  end",
-        "  if role = 2",
-        f"    let back = {TEST_EDGE_NS:g} + trial[source] - {edge / 2:g}",
-        "    let change_at[source] = back",
+        "  let wave = vector(4 * count + 4) * 0",
+        "  let point = 2",
+        "  let previous = 0",
+        "  let change = 0",
+        "  while change < length(change_kind)",
+        "    if change_kind[change] = source",
+        "      let start = change_at[change]",
+        "      let wave[point] = start * 1e-9",
+        "      let wave[point + 1] = previous * level",
+        f"      let wave[point + 2] = (start + {edge:g}) * 1e-9",
+        "      let wave[point + 3] = change_level[change] * level",
+        "      let previous = change_level[change]",
+        "      let point = point + 4",
+        "    end",
+        "    let change = change + 1",
         "  end",
-        "  let wave = vector(12) * 0",
-        "  let wave[1] = source_first[at] * level",
-        "  let wave[2] = change * 1e-9",
-        "  let wave[3] = source_first[at] * level",
-        f"  let wave[4] = (change + {edge:g}) * 1e-9",
-        "  let wave[5] = source_edge[at] * level",
-        "  let wave[6] = back * 1e-9",
-        "  let wave[7] = source_edge[at] * level",
-        f"  let wave[8] = (back + {edge:g}) * 1e-9",
-        "  let wave[9] = source_after[at] * level",
-        f"  let wave[10] = {STOP_NS + 2:g}e-9",
-        "  let wave[11] = source_after[at] * level",
+        f"  let wave[point] = {stop_ns() + 2:g}e-9",
+        "  let wave[point + 1] = previous * level",
         "  alter @v{$name}[pwl] = wave",
         "  let source = source + 1",
         "end",
     ]
-    return lines
 
 
 def judge_lines():
-    """Control lines, in the plot of a run, that judge every node and time every source's pin."""
-    lines = [
-        "* clock edge under test and the sample point",
+    """Control lines, in the plot of a run, that judge every edge and time every trial's pins."""
+    nodes = len(NODES)
+    edge = stimulus.EDGE_NS
+    return [
+        "let ns = time * 1e9",
         "let index = vector(length(time))",
-        "let clock_high = v(clk) gt half",
-        f"let clock_index = vecmin(index + (1 - clock_high * (time ge {TEST_EDGE_NS - 1:g}e-9)) * 1e9)",
-        "if clock_index > length(time) - 1",
-        '  echo "Error: CLK never rises near the edge under test"',
-        "  quit 1",
-        "end",
-        *crossing_lines("clock_at", "v(clk)", "clock_index"),
-        f"let sample_at = clock_at + {SAMPLE_AFTER_NS:g}e-9",
-        "let window = (time ge clock_at) * (time le sample_at)",
-        "* a node due to change is searched from the last sample before the edge, which",
-        "* must still be on the old side, because the next one can already be past it",
-        "let change_window = (index ge clock_index - 1) * (time le sample_at)",
-        "let sample_index = vecmax(index * (time le sample_at))",
+        "let last = length(time) - 1",
         "",
-        "* right level at the sample point, no crossing where none is due, and",
-        "* no crossing later than at the relaxed end where one is",
-        f"let errors = vector({len(SOURCES) + 1}) * 0",
-        f"let node_crossing = vector({len(NODES)}) * 0",
-        "let node = 0",
-        "foreach name $nodes",
-        "  let at = search * node_count + node",
-        "  let owner = node_owner[at]",
-        "  let signal = v($name)",
-        "  let wrong = (signal gt half) ne node_after[at]",
-        "  let bad = 0",
-        "  let crossing = 0",
-        "  if wrong[sample_index] > 0",
-        "    let bad = 1",
-        "  else",
-        "    if node_before[at] = node_after[at]",
-        "      if vecmax(window * wrong) > 0",
-        "        let bad = 1",
-        "      end",
+        "* CLK crossing of every edge",
+        "let clock_at = edge_time * 0",
+        "let clock_first = edge_time * 0",
+        "let clock_high = v(clk) gt half",
+        "let edge = 0",
+        "while edge < length(edge_time)",
+        "  let from = edge_time[edge] - 0.5",
+        "  let right = vecmin(index + (1 - clock_high * (ns ge from)) * 1e9)",
+        "  if right > last",
+        '    echo "Error: CLK never rises at edge $&edge"',
+        "    quit 1",
+        "  end",
+        "  if clock_high[right - 1] > 0",
+        '    echo "Error: CLK is high ahead of edge $&edge"',
+        "    quit 1",
+        "  end",
+        *stimulus.indented(crossing_lines("crossing", "v(clk)", "right")),
+        "  let clock_at[edge] = crossing",
+        "  let clock_first[edge] = right",
+        "  let edge = edge + 1",
+        "end",
+        "",
+        "* right level at the sample point, no crossing where none is due, no",
+        "* crossing later than in the reference run where one is, and SAE",
+        "let errors = vector(3 * length(edge_time)) * 0",
+        f"let node_crossing = vector({nodes} * length(edge_time)) * 0",
+        "let edge = 0",
+        "while edge < length(edge_time)",
+        "  let clock_index = clock_first[edge]",
+        f"  let sample_at = clock_at[edge] + {SAMPLE_AFTER_NS:g}",
+        "  let end_at = ns[last]",
+        "  if edge < length(edge_time) - 1",
+        "    let end_at = clock_at[edge + 1]",
+        "  end",
+        "  let window = (ns ge clock_at[edge]) * (ns le sample_at)",
+        "  * a node due to change is searched from the last sample before the edge, which",
+        "  * must still be on the old side, because the next one can already be past it",
+        "  let change_window = (index ge clock_index - 1) * (ns le sample_at)",
+        "  let sample_index = vecmax(index * (ns le sample_at))",
+        "  let node = 0",
+        "  foreach name $nodes",
+        f"    let at = edge * {nodes} + node",
+        "    let slot = node_slot[at]",
+        "    let signal = v($name)",
+        "    let wrong = (signal gt half) ne node_after[at]",
+        "    let bad = 0",
+        "    if wrong[sample_index] > 0",
+        "      let bad = 1",
         "    else",
-        "      let last_wrong = vecmax(index * change_window * wrong)",
-        "      if last_wrong < clock_index - 1",
-        "        let bad = 1",
+        "      if node_before[at] = node_after[at]",
+        "        if vecmax(window * wrong) > 0",
+        "          let bad = 1",
+        "        end",
         "      else",
-        "        let right = last_wrong + 1",
-        *stimulus.indented(crossing_lines("crossing", "signal", "right"), 4),
-        "        let crossing = crossing - clock_at",
-        "        let node_crossing[node] = crossing",
-        "        if step > 0",
-        f"          if crossing > {PUSH_OUT:g} * node_reference[node]",
-        "            let bad = 1",
+        "        let last_wrong = vecmax(index * change_window * wrong)",
+        "        if last_wrong < clock_index - 1",
+        "          let bad = 1",
+        "        else",
+        "          let right = last_wrong + 1",
+        *stimulus.indented(crossing_lines("crossing", "signal", "right"), 5),
+        "          let node_crossing[at] = crossing - clock_at[edge]",
+        "          if run > 0",
+        f"            if node_crossing[at] > {PUSH_OUT:g} * node_reference[at]",
+        "              let bad = 1",
+        "            end",
         "          end",
         "        end",
         "      end",
         "    end",
+        "    let errors[3 * edge + slot] = errors[3 * edge + slot] + bad",
+        "    let node = node + 1",
         "  end",
-        "  let errors[owner] = errors[owner] + bad",
-        "  let node = node + 1",
+        "",
+        "  * sense pulse on a read only",
+        "  let sense_high = (v(sae) gt half) * (ns le end_at)",
+        "  if edge_read[edge] > 0",
+        f"    if vecmax(sense_high * (ns ge (clock_at[edge] + {SENSE_FROM_NS:g}))) < 1",
+        f"      let errors[3 * edge + {SLOT_SHARED}] = errors[3 * edge + {SLOT_SHARED}] + 1",
+        "    end",
+        "  else",
+        "    if vecmax(sense_high * (ns ge clock_at[edge])) > 0",
+        f"      let errors[3 * edge + {SLOT_SHARED}] = errors[3 * edge + {SLOT_SHARED}] + 1",
+        "    end",
+        "  end",
+        "  let edge = edge + 1",
         "end",
         "",
-        "* sense pulse on a read only",
-        "let sense_high = v(sae) gt half",
-        "if search_sense[search] > 0",
-        f"  if vecmax(sense_high * (time ge (clock_at + {SENSE_FROM_NS:g}e-9))) < 1",
-        "    let errors[shared] = errors[shared] + 1",
+        "* pins of every trial: delay from the source, and time from CLK at the pins",
+        "let delay_low = trial_kind * 0 + 1e3",
+        "let delay_high = trial_kind * 0 - 1e3",
+        "let pin_time = trial_kind * 0 - 1e3",
+        "let trial = 0",
+        "while trial < length(trial_kind)",
+        "  let change = trial_change[trial]",
+        f"  let centre = change_at[change] + {edge / 2:g}",
+        "  let clock = clock_at[trial_edge[trial]]",
+        "  let new_level = trial_level[trial]",
+        "  let pin = 0",
+        "  foreach name $pins",
+        "    if pin_kind[pin] = trial_kind[trial]",
+        "      let settled = (v($name) gt half) eq new_level",
+        "      let right = vecmin(index + (1 - settled * (ns ge (centre - 0.3))) * 1e9)",
+        "      if right > last",
+        '        echo "Error: pin $name never reaches its level of trial $&trial"',
+        "        quit 1",
+        "      end",
+        "      if settled[right - 1] > 0",
+        '        echo "Error: pin $name is at its level of trial $&trial ahead of its source"',
+        "        quit 1",
+        "      end",
+        *stimulus.indented(crossing_lines("crossing", f"v($name)", "right"), 3),
+        "      let delay = crossing - centre",
+        f"      if delay > {PIN_DELAY_MAX_NS:g}",
+        '        echo "Error: pin $name crosses $&delay ns after its source in trial $&trial"',
+        "        quit 1",
+        "      end",
+        "      let delay_low[trial] = min(delay_low[trial], delay)",
+        "      let delay_high[trial] = max(delay_high[trial], delay)",
+        "      let measured = clock - crossing",
+        f"      if trial_role[trial] = {HOLD}",
+        "        let measured = crossing - clock",
+        "      end",
+        "      let pin_time[trial] = max(pin_time[trial], measured)",
+        "    end",
+        "    let pin = pin + 1",
         "  end",
-        "else",
-        "  if vecmax(sense_high * (time ge clock_at)) > 0",
-        "    let errors[shared] = errors[shared] + 1",
-        "  end",
+        "  let trial = trial + 1",
         "end",
-        "",
-        "* pin edge of every source under test",
-        f"let run_pin_figure = vector({len(SOURCES)}) * 0",
-        "let source = 0",
-        "foreach name $pins",
-        "  let at = search * source_count + source",
-        "  let role = source_role[at]",
-        "  if role > 0",
-        "    let new_level = source_edge[at]",
-        "    if role = 2",
-        "      let new_level = source_after[at]",
-        "    end",
-        "    let pin = v($name)",
-        "    let settled = (pin gt half) eq new_level",
-        "    let from = time ge ((change_at[source] - 0.3) * 1e-9)",
-        "    let right = vecmin(index + (1 - settled * from) * 1e9)",
-        "    if right > length(time) - 1",
-        '      echo "Error: pin $name never reaches its new level"',
-        "      quit 1",
-        "    end",
-        *stimulus.indented(crossing_lines("pin_at", "pin", "right"), 2),
-        "    if role = 1",
-        "      let run_pin_figure[source] = (clock_at - pin_at) * 1e9",
-        "    else",
-        "      let run_pin_figure[source] = (pin_at - clock_at) * 1e9",
-        "    end",
+        f"let clock_delay = clock_at - edge_time - {edge / 2:g}",
+    ]
+
+
+def placement_lines():
+    """Control lines that move each trial's change to its limit, from the reference run's delays."""
+    half = stimulus.EDGE_NS / 2
+    return [
+        "let trial = 0",
+        "while trial < length(trial_kind)",
+        "  let change = trial_change[trial]",
+        "  let edge = trial_edge[trial]",
+        f"  let clock = edge_time[edge] + {half:g} + clock_delay[edge]",
+        f"  let centre = clock - delay_low[trial] - {LIMIT_NS[SETUP] - AIM_INSIDE_NS:g}",
+        f"  if trial_role[trial] = {HOLD}",
+        f"    let centre = clock - delay_high[trial] + {LIMIT_NS[HOLD] - AIM_INSIDE_NS:g}",
         "  end",
-        "  let source = source + 1",
+        f"  let change_at[change] = centre - {half:g}",
+        "  let trial = trial + 1",
         "end",
     ]
-    return lines
 
 
-def control(search_list):
-    sources = len(SOURCES)
-    lines = ["* " + "-" * 78, "* Search tables", "* " + "-" * 78]
-    lines += [f"* {index}: {search.name}" for index, search in enumerate(search_list)]
-    lines += tables(search_list)
+def control(schedule=SCHEDULE):
+    trial_list = trials(schedule)
+    lines = ["* " + "-" * 78, "* Schedule", "* " + "-" * 78]
+    lines += [f"* trial {number}: {trial.name()} at edge {trial.edge}" for number, trial in enumerate(trial_list)]
+    lines += tables(schedule)
     lines += [
-        f"let source_count = {sources}",
-        f"let shared = {SHARED}",
-        f"let node_count = {len(NODES)}",
-        f"set sources = ( {' '.join(f'{source}_source' for source in SOURCES)} )",
-        f"set pins = ( {' '.join(pin_of(source) for source in SOURCES)} )",
+        f"set sources = ( {' '.join(f'{kind}_source' for kind in KINDS)} )",
+        f"set pins = ( {' '.join(PIN_LIST)} )",
         f"set nodes = ( {' '.join(NODES)} )",
+        f"set kinds = ( {' '.join(KINDS)} )",
         "let level = @vdd[dc]",
         "let half = level / 2",
-        f"let setup_worst = vector({len(INPUTS)}) * 0 - 1e3",
-        f"let hold_worst = vector({len(INPUTS)}) * 0 - 1e3",
-        f"let change_at = vector({sources}) * 0",
+        "let change_at = change_start",
+        f"let node_reference = vector({len(NODES)} * length(edge_time)) * 0",
         "",
         "* " + "-" * 78,
-        "* Searches",
+        "* Reference run, then the trial run",
         "* " + "-" * 78,
         "",
-        "let search = 0",
-        f"while search < {len(search_list)}",
-    ]
-    body = [
-        "* bisection window of each source, and its closest passing trial",
-        f"let low = window_low[search * source_count, search * source_count + {sources - 1}]",
-        f"let high = window_high[search * source_count, search * source_count + {sources - 1}]",
-        f"let closest = vector({sources}) * 0 + {RELAXED_NS:g}",
-        f"let figure = vector({sources}) * 0",
-        f"let node_reference = vector({len(NODES)}) * 0",
-        "let step = 0",
-        "while step < search_runs[search]",
-        f"  let trial = vector({sources}) * 0 + {RELAXED_NS:g}",
-        "  if step > 0",
-        "    let trial = (low + high) / 2",
+        "let run = 0",
+        "while run < 2",
+        "  if run > 0",
+        "    * trial changes at their limits",
+        *stimulus.indented(placement_lines(), 2),
+        *stimulus.indented(waveform_lines(), 2),
         "  end",
-        *stimulus.indented(waveform_lines()),
         "  * Every run starts from uic with reset held, which clears every register, latch",
-        "  * and sense amplifier, and the cells are set by .ic. The operating point needs gmin",
-        "  * stepping on this macro and took half of each run.",
-        f"  tran 0.05n {STOP_NS:g}n 0 {MAX_STEP_NS:g}n uic",
+        "  * and sense amplifier.",
+        f"  tran 0.05n {stop_ns(schedule):g}n 0 {MAX_STEP_NS:g}n uic",
         "  set run_plot = $curplot",
         *stimulus.indented(judge_lines()),
-        "",
-        "  * each test counts its own nodes and the shared ones",
-        f"  let shared_errors = vector({sources}) * 0 + errors[shared]",
-        f"  let test_errors = errors[0,{sources - 1}] + shared_errors",
         "  setplot const",
-        "",
-        "  if step = 0",
+        "  let errors = {$run_plot}.errors",
+        "  let pin_time = {$run_plot}.pin_time",
+        "  if run = 0",
         "    let node_reference = {$run_plot}.node_crossing",
+        "    let delay_low = {$run_plot}.delay_low",
+        "    let delay_high = {$run_plot}.delay_high",
+        "    let clock_delay = {$run_plot}.clock_delay",
         "  end",
-        "  let passed = {$run_plot}.test_errors eq 0",
-        "  let pin_figure = {$run_plot}.run_pin_figure",
         "  destroy $run_plot",
         "",
-        "  * keep the figure of the closest passing trial",
-        "  let source = 0",
-        f"  while source < {sources}",
-        "    let role = source_role[search * source_count + source]",
-        "    if role > 0",
-        "      if passed[source] > 0",
-        "        let closest[source] = trial[source]",
-        "        let figure[source] = pin_figure[source]",
-        "        if step > 0",
-        "          let high[source] = trial[source]",
-        "        end",
-        "      else",
-        "        if step = 0",
-        f'          echo "Error: search $&search fails at the relaxed end, {RELAXED_NS:g} ns, on source $&source"',
-        "          quit 1",
-        "        end",
-        "        let low[source] = trial[source]",
+        "  * the first edge holds no trial, and the reference run must pass everywhere",
+        "  let edge = 0",
+        "  while edge < length(edge_time)",
+        "    let count = errors[3 * edge] + errors[3 * edge + 1] + errors[3 * edge + 2]",
+        "    if count > 0",
+        "      if run = 0 or edge = 0",
+        '        echo "Error: run $&run fails at edge $&edge with every input changing '
+        f'{RELAXED_NS:g} ns from it"',
+        "        quit 1",
         "      end",
         "    end",
-        "    let source = source + 1",
+        "    let edge = edge + 1",
         "  end",
-        "  let step = step + 1",
+        "  let run = run + 1",
         "end",
         "",
-        "* worst figure of each input",
-        "let source = 0",
-        f"while source < {sources}",
-        "  let role = source_role[search * source_count + source]",
-        "  let input = source_input[source]",
-        "  if role = 1",
-        "    if figure[source] > setup_worst[input]",
-        "      let setup_worst[input] = figure[source]",
+        "* " + "-" * 78,
+        "* Failed trials and the largest time at the pins of each kind",
+        "* " + "-" * 78,
+        "",
+        f"let setup_worst = vector({len(KINDS)}) * 0 - 1e3",
+        f"let hold_worst = vector({len(KINDS)}) * 0 - 1e3",
+        "let setup_failures = 0",
+        "let hold_failures = 0",
+        "let trial = 0",
+        "while trial < length(trial_kind)",
+        "  let edge = trial_edge[trial]",
+        "  let role = trial_role[trial]",
+        "  let kind = trial_kind[trial]",
+        f"  let nodes_failed = errors[3 * edge + trial_slot[trial]] + errors[3 * edge + {SLOT_SHARED}]",
+        "  let pins_ns = pin_time[trial]",
+        "  let failed = nodes_failed gt 0",
+        f"  if role = {SETUP}",
+        f"    if pins_ns > {LIMIT_NS[SETUP]:g}",
+        "      let failed = 1",
         "    end",
-        "  end",
-        "  if role = 2",
-        "    if figure[source] > hold_worst[input]",
-        "      let hold_worst[input] = figure[source]",
+        "    let setup_failures = setup_failures + failed",
+        "    let setup_worst[kind] = max(setup_worst[kind], pins_ns)",
+        "  else",
+        f"    if pins_ns > {LIMIT_NS[HOLD]:g}",
+        "      let failed = 1",
         "    end",
+        "    let hold_failures = hold_failures + failed",
+        "    let hold_worst[kind] = max(hold_worst[kind], pins_ns)",
         "  end",
-        "  if role > 0",
-        "    let offset = closest[source]",
-        "    let pin_ns = figure[source]",
-        '    echo "input_timing: search $&search, source $&source, offset $&offset ns, $&pin_ns ns at the pin"',
-        "  end",
-        "  let source = source + 1",
+        '  echo "input_timing: trial $&trial at edge $&edge, $&pins_ns ns at the pins, '
+        '$&nodes_failed nodes failed, failed $&failed"',
+        "  let trial = trial + 1",
         "end",
-        "let search = search + 1",
     ]
-    lines += stimulus.indented(body) + ["end", ""]
-    lines += ["* " + "-" * 78, "* Figures", "* " + "-" * 78]
     names = []
-    for index, name in enumerate(INPUTS):
-        lines += [f"let {name}_setup_ns = setup_worst[{index}]", f"let {name}_hold_ns = hold_worst[{index}]"]
-        names += [f"{name}_setup_ns", f"{name}_hold_ns"]
+    for index, kind in enumerate(KINDS):
+        lines += [f"let {kind}_setup_ns = setup_worst[{index}]", f"let {kind}_hold_ns = hold_worst[{index}]"]
+        names += [f"{kind}_setup_ns", f"{kind}_hold_ns"]
     lines += ["let setup_ns = vecmax(setup_worst)", "let hold_ns = vecmax(hold_worst)",
-              "print setup_ns hold_ns", "print " + " ".join(names)]
+              "print setup_failures hold_failures", "print setup_ns hold_ns", "print " + " ".join(names)]
     return "\n".join(lines)
 
 
@@ -576,38 +701,52 @@ def block_lines():
     return lines
 
 
+def pwl(points):
+    """A PWL text from (start_ns, level) ramps of one EDGE_NS each, from 0 V at time 0."""
+    text, level = ["0 0"], 0
+    for start, new in points:
+        old_value = "{vdd}" if level else "0"
+        new_value = "{vdd}" if new else "0"
+        text.append(f"{start:.3f}n {old_value} {start + stimulus.EDGE_NS:.3f}n {new_value}")
+        level = new
+    return "pwl(" + " ".join(text) + ")"
+
+
+def supply_and_input_lines(schedule=SCHEDULE):
+    """CLK, RST_N and one source for each input kind, each through its source impedance."""
+    times = edge_times(schedule)
+    clock = []
+    for index, start in enumerate(times):
+        clock += [(start, 1), (start + (FIRST_HIGH_NS if index == 0 else HIGH_NS), 0)]
+    lines = ["Vdd vdd 0 {vdd}"]
+    lines += [stimulus.wrap(f"Vclk clk_source 0 {pwl(clock)}"), f"Rclk clk_source clk {stimulus.CLOCK_OHMS}",
+              f"Vrst_n rst_n_source 0 {pwl([(RESET_RELEASE_NS, 1)])}",
+              f"Rrst_n rst_n_source rst_n {stimulus.INPUT_OHMS}"]
+    lines += ["* The reference run's waves; the control section loads the trial run's."]
+    change_list = changes(schedule)
+    for kind in KINDS:
+        points = [(change.start, change.level) for change in change_list if change.kind == kind]
+        lines.append(stimulus.wrap(f"V{kind}_source {kind}_source 0 {pwl(points)}"))
+        lines += [f"R{pin} {kind}_source {pin} {stimulus.INPUT_OHMS}" for pin in PINS[kind]]
+    return lines
+
+
 def deck_text():
-    search_list = searches()
+    check_schedule()
     lines = ["* flebit input setup and hold testbench", stimulus.BANNER,
-             "* input_timing.sp  setup and hold search of A, D, WE and CE", stimulus.BANNER,
+             "* input_timing.sp  setup and hold trials of A, D, WE and CE at their limits", stimulus.BANNER,
              "* Generated by the flebit package (flebit/input_timing.py); edit the generator, not this file.", ""]
     lines += [f".include {path}" for path in NETLISTS]
-
-    edge = stimulus.EDGE_NS
-    high = stimulus.PERIOD_NS / 2
-    clock = (f"pwl(0 0 {FIRST_EDGE_NS:g}n 0 {FIRST_EDGE_NS + edge:g}n {{vdd}} {FIRST_EDGE_NS + FIRST_HIGH_NS:g}n {{vdd}} "
-             f"{FIRST_EDGE_NS + FIRST_HIGH_NS + edge:g}n 0 {TEST_EDGE_NS:g}n 0 {TEST_EDGE_NS + edge:g}n {{vdd}} "
-             f"{TEST_EDGE_NS + high:g}n {{vdd}} {TEST_EDGE_NS + high + edge:g}n 0)")
-    reset = f"pwl(0 0 {RESET_RELEASE_NS:g}n 0 {RESET_RELEASE_NS + edge:g}n {{vdd}})"
-    lines += ["", stimulus.RULE, "* Supply and inputs", stimulus.RULE, "Vdd vdd 0 {vdd}"]
-    lines += [stimulus.wrap(f"Vclk clk_source 0 {clock}"), f"Rclk clk_source clk {stimulus.CLOCK_OHMS}",
-              f"Vrst_n rst_n_source 0 {reset}", f"Rrst_n rst_n_source rst_n {stimulus.INPUT_OHMS}"]
-    lines += ["* The control section loads every PWL below before each run."]
-    placeholder = "pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0)"
-    for source in SOURCES:
-        lines.append(f"V{source}_source {source}_source 0 {placeholder}")
-        pins = [f"d{bit}" for bit in data_pins(source)] if source.startswith("d_group") else [source]
-        lines += [f"R{pin} {source}_source {pin} {stimulus.INPUT_OHMS}" for pin in pins]
-
+    lines += ["", stimulus.RULE, "* Supply and inputs", stimulus.RULE] + supply_and_input_lines()
     lines += ["", stimulus.RULE, "* Block supplies", stimulus.RULE] + block_lines()
     lines += ["", stimulus.RULE, "* Output loads", stimulus.RULE]
     lines += [f"Cq{bit} q{bit} 0 {stimulus.Q_LOAD_FF:g}f" for bit in range(BITS)]
 
-    saves = ["v(clk)", "v(sae)"] + [f"v({node})" for node in NODES] + [f"v({pin_of(source)})" for source in SOURCES]
+    saves = ["v(clk)", "v(sae)"] + [f"v({node})" for node in NODES] + [f"v({pin})" for pin in PIN_LIST]
     lines += ["", stimulus.RULE, "* Analysis", stimulus.RULE]
     lines.append(".options method=gear reltol=1e-3 klu")
     lines += [".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8)]
-    lines += ["", ".control", control(search_list), ".endc", ".end", ""]
+    lines += ["", ".control", control(), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,113 +1,29 @@
 # ==============================================================================
-# test_input_timing_search.py  input timing deck on a stand-in macro
+# test_input_timing_search.py  input setup and hold search and its deck
 # ==============================================================================
 
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
+import input_stand_in
 import pytest
 
-from flebit import input_timing, stimulus
-from flebit.stimulus import BITS, WORDS
+from flebit import input_timing_search, stimulus
+from flebit.input_timing_search import HOLD, NODES, SETUP, SOURCES, Search
 
 NGSPICE = shutil.which("ngspice")
 
-# Delay of every stand-in gate (ns), with outputs and registers slow enough
-# that a 10 % push-out is well above the time step
-GATE_NS = 0.03
-
 # Timing error of the stand-in at the pins (ns)
 TOLERANCE_NS = 0.03
-
-
-def stand_in_controller(address_ns, data_clock_ns, write_ns, hold_ns):
-    """An event-driven controller with known input timing.
-
-    The address reaches its flip-flops address_ns late (setup address_ns, hold
-    -address_ns), the data flip-flops are clocked data_clock_ns late, and WE
-    reaches the access flip-flops write_ns late. The CE latch closes hold_ns
-    after the edge. Digital nets carry an "e_" prefix, because ngspice folds
-    case and CLK would otherwise be the port itself.
-    """
-    def late(name, source, ns):
-        return [f"A{name} e_{source} e_{name} late_{name}",
-                f".model late_{name} d_buffer(rise_delay={ns:g}n fall_delay={ns:g}n)"]
-
-    def events(names):
-        return "[" + " ".join(f"e_{name}" for name in names) + "]"
-
-    inputs = ["clk", "rst_n", "ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
-    outputs = ([f"a_r{bit}" for bit in range(4)] + [f"d_r{bit}" for bit in range(BITS)]
-               + ["pre_b", "wl_en", "wen_col", "sae"])
-    lines = [".subckt flebit_ctrl " + " ".join(name.upper() for name in inputs + outputs) + " VDD VSS",
-             ".model adc adc_bridge(in_low=0.599 in_high=0.601 rise_delay=1p fall_delay=1p)",
-             ".model dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=100p t_fall=100p)",
-             ".model dff d_dff(clk_delay=150p reset_delay=50p rise_delay=1p fall_delay=1p)",
-             ".model latch d_dlatch(data_delay=50p enable_delay=50p reset_delay=50p rise_delay=1p fall_delay=1p)",
-             f".model gate d_and(rise_delay={GATE_NS:g}n fall_delay={GATE_NS:g}n)",
-             f".model either d_or(rise_delay={GATE_NS:g}n fall_delay={GATE_NS:g}n)",
-             f".model invert d_inverter(rise_delay={GATE_NS:g}n fall_delay={GATE_NS:g}n)",
-             ".model phase d_buffer(rise_delay=1n fall_delay=1n)",
-             ".model sense d_buffer(rise_delay=1.5n fall_delay=1.5n)",
-             f"Ain [{' '.join(name.upper() for name in inputs)}] {events(inputs)} adc",
-             "Areset e_rst_n e_reset invert",
-             "Aclock_b e_clk e_clk_b invert"]
-    lines += late("clk_open", "clk_b", hold_ns)
-    lines += late("we_late", "we", write_ns)
-    lines += ["Awe_b e_we_late e_we_b invert",
-              "Aread [e_ce e_we_b] e_read_next gate",
-              "Awrite [e_ce e_we_late] e_write_next gate",
-              "Aread_q e_read_next e_clk null e_reset e_read_q null dff",
-              "Awrite_q e_write_next e_clk null e_reset e_write_q null dff",
-              "Aaccess e_ce e_clk_open null e_reset e_access null latch",
-              "Awrite_held e_write_next e_clk_open null e_reset e_write_held null latch"]
-    lines += ["Adata_gate [e_clk e_write_held] e_data_gate gate"]
-    lines += late("data_clock", "data_gate", data_clock_ns)
-    for bit in range(4):
-        lines += late(f"a{bit}_late", f"a{bit}", address_ns)
-        lines.append(f"Aa_r{bit} e_a{bit}_late e_clk null e_reset e_a_r{bit} null dff")
-    lines += [f"Ad_r{bit} e_d{bit} e_data_clock null e_reset e_d_r{bit} null dff" for bit in range(BITS)]
-    lines += ["Aaccess_clock [e_clk e_access] e_access_clock gate",
-              "Adelayed e_access_clock e_delayed phase",
-              "Asense_delayed e_access_clock e_sense_delayed sense",
-              "Apre [e_access_clock e_delayed] e_pre_b either",
-              "Awl [e_access_clock e_delayed] e_wl_en gate",
-              "Awen [e_wl_en e_write_q] e_wen_col gate",
-              "Asae [e_clk_b e_read_q e_sense_delayed] e_sae gate",
-              f"Aout {events(outputs)} [{' '.join(name.upper() for name in outputs)}] dac",
-              ".ends flebit_ctrl"]
-    return lines
-
-
-def stand_in_block(name, ports):
-    """A block whose every port is held by a resistor to VSS."""
-    lines = [f".subckt {name} " + " ".join(ports)]
-    lines += [f"R{port} {port} VSS 1meg" for port in ports if port != "VSS"]
-    return lines + [f".ends {name}"]
+GATE_NS = input_stand_in.GATE_NS
 
 
 def stand_in_deck(**delays):
-    """The input timing deck with every block replaced by a stand-in."""
-    wordlines = [f"WL{row}" for row in range(WORDS)]
-    lines = stand_in_controller(**delays)
-    lines += stand_in_block("flebit_decoder", [f"A{bit}" for bit in range(4)] + ["WL_EN"] + wordlines + ["VDD", "VSS"])
-    lines += stand_in_block("flebit_precharge", ["BL", "BLB", "PRE_B", "VDD"])
-    lines += stand_in_block("flebit_write_driver", ["BL", "BLB", "D", "WEN_COL", "VDD", "VSS"])
-    lines += stand_in_block("flebit_sense_amp", ["BL", "BLB", "SAE", "RST_N", "Q", "VDD", "VSS"])
-
-    text = input_timing.deck_text()
-    text = re.sub(r"(?m)^\.include .*\n", "", text)
-    text = re.sub(r"(?m)^\.ic .*\n(\+ .*\n)*", "", text)
-    # XSPICE keeps its event state from one run to the next, so the stand-in
-    # is reset before each trial's waveforms are loaded.
-    step = "while step < search_runs[search]\n"
-    assert step in text
-    text = text.replace(step, step + "    reset\n", 1)
-    # Event times follow the analog time points, so the stand-in takes short steps.
-    text = text.replace(f" 0 {input_timing.MAX_STEP_NS:g}n uic", " 0 0.002n uic")
-    title, rest = text.split("\n", 1)
-    return "\n".join([title, ".param vdd=1.2", *lines, rest])
+    """The search deck with every block replaced by a stand-in."""
+    return input_stand_in.deck(input_timing_search.deck_text(), input_timing_search.MAX_STEP_NS,
+                               "while step < search_runs[search]\n", **delays)
 
 
 def run_search(tmp_path, **delays):
@@ -125,7 +41,7 @@ def run_search(tmp_path, **delays):
 def reported(edge, window, bisections):
     """The trial that the search reports for an edge: the closest passing one."""
     low, high = window
-    closest = input_timing.RELAXED_NS
+    closest = input_timing_search.RELAXED_NS
     for _ in range(bisections):
         trial = (low + high) / 2
         if trial >= edge:
@@ -156,8 +72,8 @@ def test_stand_in_figures(tmp_path, delays, worst_setup, worst_hold):
     done, figures = run_search(tmp_path, **delays)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
     address, data_clock, write, hold = (delays[name] for name in ("address_ns", "data_clock_ns", "write_ns", "hold_ns"))
-    setup, hold_window = input_timing.SETUP_WINDOW_NS, input_timing.HOLD_WINDOW_NS
-    bisections = {search.name: search.bisections for search in input_timing.searches()}
+    setup, hold_window = input_timing_search.SETUP_WINDOW_NS, input_timing_search.HOLD_WINDOW_NS
+    bisections = {search.name: search.bisections for search in input_timing_search.searches()}
     both = bisections["address and data"]
     assert bisections["we setup rise"] == bisections["we setup fall"]
     assert bisections["ce hold rise"] == bisections["ce hold fall"]
@@ -176,3 +92,169 @@ def test_input_that_misses_at_the_relaxed_end_stops_the_run(tmp_path):
     assert done.returncode != 0
     assert "fails at the relaxed end" in done.stdout
     assert "setup_ns" not in figures
+
+
+def search_named(name):
+    return next(search for search in input_timing_search.searches() if search.name == name)
+
+
+def control_of(text):
+    return re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)[1]
+
+
+def compose(control, name):
+    return [int(entry) for entry in re.search(rf"(?m)^compose {name} values (.*)$", control)[1].split()]
+
+
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+def test_every_input_is_tested_both_ways_for_setup_and_hold():
+    covered = set()
+    for search in input_timing_search.searches():
+        for source, kind in search.tests.items():
+            first, edge = search.levels[source]
+            covered.add((input_timing_search.input_of(source), kind, edge))
+    assert covered == {(name, kind, edge) for name in input_timing_search.INPUTS for kind in (SETUP, HOLD) for edge in (0, 1)}
+
+
+def test_data_groups_cover_every_pin_once():
+    pins = [bit for source in SOURCES if source.startswith("d_group") for bit in input_timing_search.data_pins(source)]
+    assert sorted(pins) == list(range(stimulus.BITS))
+    assert input_timing_search.data_pins("d_group1") == [1, 5, 9, 13]
+    assert input_timing_search.pin_of("d_group3") == "d3"
+
+
+def test_address_and_data_expectations():
+    search = search_named("address and data")
+    before, after, read = search.expected()
+    assert [before[f"a_r{bit}"] for bit in range(4)] == [0, 1, 0, 1]
+    assert [after[f"a_r{bit}"] for bit in range(4)] == [1, 0, 1, 0]
+    assert before["d_r1"] == 1 and after["d_r1"] == 0
+    assert before["d_r4"] == 0 and after["d_r4"] == 1
+    assert after["wen_col"] == 1 and after["pre_b"] == 1 and not read
+    assert search.after("a2") == 0 and search.after("a0") == 1
+    assert search.owner("a_r2") == "a2"
+    assert search.owner("d_r13") == "d_group1"
+    assert search.owner("wl_en") is None
+
+
+def test_idle_edge_keeps_the_data_register():
+    before, after, read = search_named("ce setup fall").expected()
+    assert after["pre_b"] == 0 and after["wl_en"] == 0 and after["wen_col"] == 0 and not read
+    assert all(before[f"d_r{bit}"] == after[f"d_r{bit}"] for bit in range(stimulus.BITS))
+    assert any(before[f"d_r{bit}"] for bit in range(stimulus.BITS))
+
+
+def test_read_edge_senses_and_keeps_the_data_register():
+    search = search_named("we hold fall")
+    before, after, read = search.expected()
+    assert read and after["wen_col"] == 0 and after["pre_b"] == 1
+    assert all(before[f"d_r{bit}"] == after[f"d_r{bit}"] for bit in range(stimulus.BITS))
+    assert search.after("we") == 1
+
+
+def test_write_edge_after_idle_loads_the_data_register():
+    before, after, read = search_named("ce setup rise").expected()
+    assert not any(before[f"d_r{bit}"] for bit in range(stimulus.BITS))
+    assert [after[f"d_r{bit}"] for bit in range(4)] == [0, 1, 0, 1]
+    assert after["wen_col"] == 1 and not read
+
+
+# ------------------------------------------------------------------------------
+# Bad searches
+# ------------------------------------------------------------------------------
+
+def levels():
+    return input_timing_search.steady((1, 1), (1, 1))
+
+
+def test_missing_source_is_refused():
+    partial = levels()
+    del partial["a3"]
+    with pytest.raises(ValueError, match="levels must cover"):
+        Search("partial", partial, {"a0": SETUP})
+
+
+def test_source_that_does_not_change_is_refused():
+    with pytest.raises(ValueError, match="does not change"):
+        Search("flat", levels(), {"ce": SETUP})
+
+
+def test_control_input_shares_no_search():
+    both = levels()
+    both["ce"] = (0, 1)
+    with pytest.raises(ValueError, match="only source under test"):
+        Search("shared", both, {"ce": SETUP, "a0": HOLD})
+
+
+@pytest.mark.parametrize("tests", [{}, {"a0": 3}, {"clk": SETUP}])
+def test_bad_tests_are_refused(tests):
+    with pytest.raises(ValueError):
+        Search("bad", levels(), tests)
+
+
+def test_level_out_of_range_is_refused():
+    wrong = levels()
+    wrong["we"] = (1, 2)
+    with pytest.raises(ValueError, match="two of 0 and 1"):
+        Search("wrong", wrong, {"a0": SETUP})
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def test_tables_have_one_entry_for_each_source_and_node():
+    searches = input_timing_search.searches()
+    control = control_of(input_timing_search.deck_text())
+    for name in ("source_role", "source_first", "source_edge", "source_after"):
+        assert len(compose(control, name)) == len(searches) * len(SOURCES)
+    for name in ("node_before", "node_after", "node_owner"):
+        assert len(compose(control, name)) == len(searches) * len(NODES)
+    assert compose(control, "search_sense") == [int(search.expected()[2]) for search in searches]
+    assert compose(control, "search_runs") == [search.bisections + 1 for search in searches]
+    for name in ("window_low", "window_high"):
+        entries = re.search(rf"(?m)^compose {name} values (.*)$", control)[1].split()
+        assert len(entries) == len(searches) * len(SOURCES)
+        assert all(re.fullmatch(r"\(-[\d.]+\)|[\d.]+", entry) for entry in entries), entries
+    owners = compose(control, "node_owner")
+    assert owners[NODES.index("a_r2")] == SOURCES.index("a2")
+    assert owners[NODES.index("pre_b")] == input_timing_search.SHARED
+
+
+def test_deck_simulates_the_controller_with_its_loads_and_loops():
+    text = input_timing_search.deck_text()
+    includes = re.findall(r"(?m)^\.include (\S+)$", text)
+    assert includes == input_timing_search.NETLISTS
+    assert not any("array" in path or "bitcell" in path for path in includes)
+    assert "flebit_array" not in text and ".ic " not in text
+    instances = re.findall(r"(?m)^x(\w+?)\d*\s.*?(\w+)$", text.replace("\n+ ", " "), re.IGNORECASE)
+    counts = {}
+    for _name, cell in instances:
+        counts[cell] = counts.get(cell, 0) + 1
+    assert counts == {"flebit_ctrl": 1, "flebit_decoder": 1, "flebit_precharge": stimulus.BITS,
+                      "flebit_write_driver": stimulus.BITS, "flebit_sense_amp": stimulus.BITS}
+    # every sense amplifier reads the fixed split, every precharge cell its own column
+    assert len(re.findall(r"(?m)^xsense\d+ sense_bl sense_blb sae rst_n q\d+ ", text)) == stimulus.BITS
+    assert all(f"Xprecharge{column} bl{column} blb{column} pre_b " in text for column in range(stimulus.BITS))
+    control = control_of(text)
+    assert f"while search < {len(input_timing_search.searches())}" in control
+    assert "while step < search_runs[search]" in control
+    assert "foreach name $nodes" in control
+    assert not re.search(r"v\((a_r|d_r)\d+\)", control)
+    assert "print setup_ns hold_ns" in control
+
+
+def test_committed_deck_is_current():
+    deck = Path(__file__).resolve().parents[1] / "benches" / "input_timing_search.sp"
+    assert deck.read_text() == input_timing_search.deck_text()
+
+
+def test_reset_is_released_well_ahead_of_the_first_edge():
+    # the whole-macro decks release RST_N SETUP_NS ahead of the first access edge
+    text = input_timing_search.deck_text()
+    reset = re.search(r"(?m)^Vrst_n rst_n_source 0 pwl\(0 0 (\S+)n 0 ", text)[1]
+    clock = re.search(r"(?m)^Vclk clk_source 0 pwl\(0 0 (\S+)n 0 ", text)[1]
+    assert float(clock) - float(reset) >= stimulus.SETUP_NS
