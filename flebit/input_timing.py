@@ -574,7 +574,6 @@ def control(schedule=SCHEDULE):
         f"set sources = ( {' '.join(f'{kind}_source' for kind in KINDS)} )",
         f"set pins = ( {' '.join(PIN_LIST)} )",
         f"set nodes = ( {' '.join(NODES)} )",
-        f"set kinds = ( {' '.join(KINDS)} )",
         "let level = @vdd[dc]",
         "let half = level / 2",
         "let change_at = change_start",
