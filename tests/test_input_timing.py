@@ -226,6 +226,9 @@ def test_late_inputs_are_counted(tmp_path, delays, setup, first):
     assert numbers(*first) <= failed and min(failed) == min(numbers(*first))
     counted, other = ("setup_failures", "hold_failures") if setup else ("hold_failures", "setup_failures")
     assert figures[counted] >= 2 and figures[other] == 0
+    # each node and SAE counts once
+    nodes = [int(count) for count in re.findall(r"(?m)^input_timing: trial .* (\d+) nodes failed", done.stdout)]
+    assert len(nodes) == len(input_timing.trials()) and 0 < max(nodes) <= len(NODES) + 1
 
 
 def test_trial_placed_over_its_limit_is_counted(tmp_path):
