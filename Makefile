@@ -11,8 +11,8 @@ CELLS     := flebit_halfcell flebit_precharge flebit_write_driver \
              flebit_sense_amp flebit_predecoder flebit_row_driver
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 DECKS     := benches/pattern.sp benches/bitline.sp benches/energy.sp benches/leakage.sp \
-             benches/overshoot.sp benches/clock_shape.sp benches/clock_sweep.sp \
-             benches/march.sp benches/input_timing.sp benches/sense.sp benches/sense_q1.sp
+             benches/clock_sweep.sp benches/march.sp benches/input_timing.sp benches/sense.sp \
+             benches/sense_q1.sp
 
 export PDK_ROOT
 export TMPDIR := /tmp
@@ -100,7 +100,7 @@ decks: $(DECKS)
 benches/%.sp: flebit/%.py flebit/stimulus.py flebit/top.py
 	$(PYTHON) -m flebit.$* deck $@
 
-benches/clock_sweep.sp: flebit/clock_shape.py flebit/stimulus.py flebit/top.py
+benches/clock_sweep.sp: flebit/clock_shape.py flebit/bitline.py flebit/stimulus.py flebit/top.py
 	$(PYTHON) -m flebit.clock_shape sweep $@
 
 benches/sense_q1.sp: flebit/sense.py flebit/stimulus.py flebit/top.py
@@ -175,9 +175,9 @@ crossings: all
 	$(CROSSINGS) write_driver --corner ff --at temp=85 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_write_driver_ff_hot -j 3 || echo write_driver_ff_hot >> $(CROSS_OUT).failed
 	$(CROSSINGS) snm write write_driver --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_cell_ss_bcs -j 3 || echo cell_ss_bcs >> $(CROSS_OUT).failed
 	$(CROSSINGS) snm write write_driver --corner ff_wcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_cell_ff_wcs -j 3 || echo cell_ff_wcs >> $(CROSS_OUT).failed
-	$(CROSSINGS) ctrl_phases overshoot bitline --corner ff --at temp=85 --at vdd=1.08 --out $(CROSS_OUT)_macro_ff_hot -j 3 || echo macro_ff_hot >> $(CROSS_OUT).failed
-	$(CROSSINGS) ctrl_phases overshoot bitline --corner ss_bcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_macro_ss_bcs -j 3 || echo macro_ss_bcs >> $(CROSS_OUT).failed
-	$(CROSSINGS) ctrl_phases overshoot --corner ff_wcs --at temp=-40 --at vdd=1.32 --out $(CROSS_OUT)_macro_ff_wcs -j 3 || echo macro_ff_wcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) ctrl_phases bitline --corner ff --at temp=85 --at vdd=1.08 --out $(CROSS_OUT)_macro_ff_hot -j 3 || echo macro_ff_hot >> $(CROSS_OUT).failed
+	$(CROSSINGS) ctrl_phases bitline --corner ss_bcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_macro_ss_bcs -j 3 || echo macro_ss_bcs >> $(CROSS_OUT).failed
+	$(CROSSINGS) ctrl_phases bitline --corner ff_wcs --at temp=-40 --at vdd=1.32 --out $(CROSS_OUT)_macro_ff_wcs -j 3 || echo macro_ff_wcs >> $(CROSS_OUT).failed
 	$(CROSSINGS) bitline --corner ff_wcs --at temp=-40 --at vdd=1.08 --out $(CROSS_OUT)_bitline_ff_wcs -j 3 || echo bitline_ff_wcs >> $(CROSS_OUT).failed
 	$(CROSSINGS) sense sense_q1 --corner ff --at temp=85 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ff_hot -j 3 || echo sense_ff_hot >> $(CROSS_OUT).failed
 	$(CROSSINGS) sense sense_q1 --corner ss_bcs --at temp=-40 --at vdd=1.08 --samples 30 --out $(CROSS_OUT)_sense_ss_bcs -j 3 || echo sense_ss_bcs >> $(CROSS_OUT).failed

@@ -1,43 +1,30 @@
 # ==============================================================================
-# clock_shape.py  whole-macro reads and writes at a short clock high or low
+# clock_shape.py  whole-macro clock sweep at a short clock high or low
 # ==============================================================================
-"""Write the clock shape decks.
+"""Write the clock sweep deck: python3 -m flebit.clock_shape sweep benches/clock_sweep.sp
 
-    python3 -m flebit.clock_shape deck benches/clock_shape.sp
-    python3 -m flebit.clock_shape sweep benches/clock_sweep.sp
-
-The bitline testbench's sequence runs with the clock high for clock_high and
-low for clock_low nanoseconds. The first deck runs it once at the datasheet's
-shortest high and low together. The second shortens the high phase at a 5 ns
-low phase, then the low phase at a 5 ns high phase, in alterparam steps, and
-prints the shortest of each at which every read was right. Row 15 is
-written, its neighbour is written with the opposite data, and both are read
-back with the data flipped in between, so every column reads both values on
-the farthest row. Each Q is sampled 0.2 ns before the next rising edge.
+The bitline testbench's split sequence, a read of row 14 and an idle cycle run
+with the clock high for clock_high and low for clock_low nanoseconds. The
+deck shortens the high phase at a 5 ns low phase, then the low phase at a 5 ns
+high phase, in alterparam steps, and prints the shortest of each at which
+every read was right. Row 15 is written, its neighbour is written with the
+opposite data, and both are read back with the data flipped in between, so
+every column reads both values on the farthest row. Each Q is sampled 0.2 ns
+before the next rising edge.
 """
 
 import sys
 
 from flebit import bitline, stimulus
-from flebit.stimulus import BITS, Access
-
-ROW = bitline.ROW
-NEIGHBOUR = bitline.NEIGHBOUR
-DATA = bitline.DATA
+from flebit.stimulus import BITS
 
 # Input changes ahead of each rising edge, inside the shortest period run
-SETUP_NS = 2.0
-SAMPLE_AHEAD_NS = 0.2
-LEVEL_FRACTION = 0.2
+SETUP_NS = bitline.SHORT_SETUP_NS
 
 # The run is long enough for two 6 ns phases in every cycle.
 LONGEST_PERIOD_NS = 12.0
 
 PERIOD = "(clock_high+clock_low)"
-
-# Datasheet minimums, run together in CI
-CLOCK_HIGH_NS = 4.0
-CLOCK_LOW_NS = 4.0
 
 # Sweep steps, each phase shortened from the 5 ns of a 100 MHz clock
 SWEEP_NS = (4.0, 3.5, 3.0, 2.5, 2.0, 1.75, 1.5, 1.25, 1.0)
@@ -45,10 +32,7 @@ OTHER_PHASE_NS = 5.0
 
 
 def sequence():
-    return bitline.sequence() + [
-        Access("read", NEIGHBOUR),
-        Access("idle"),
-    ]
+    return bitline.shape_sequence()
 
 
 def rise(cycle, offset_ns=0.0):
@@ -91,47 +75,8 @@ def waves(accesses):
 
 def checks(accesses):
     """Control lines that count the wrong Q bits of every read into errors."""
-    reads = stimulus.expected_reads(accesses)
-    column = [
-        "let bit = floor(data / 2^column) % 2",
-        "meas tran level find v(q{$cc}) at=$&sample_at",
-        # A comparison in let is written gt and lt, since > and < would redirect its output.
-        "let right = bit * (level gt (1 - fraction) * vdd_level) + (1 - bit) * (level lt fraction * vdd_level)",
-        "let errors = errors + 1 - right",
-    ]
-    read = [
-        # The reset cycle's edge is the first rise, so cycle c is followed by rise c + 3.
-        "let next_rise = cycle + 3",
-        'set next_ns = "$&next_rise"',
-        "meas tran next_edge when v(clk)=$&half rise=$next_ns",
-        "let sample_at = next_edge - sample_ahead",
-        *stimulus.column_loop(column),
-    ]
-    lines = [
-        "let errors = 0",
-        "let vdd_level = v(vdd)[0]",
-        "let half = vdd_level / 2",
-        f"let fraction = {LEVEL_FRACTION:g}",
-        f"let sample_ahead = {SAMPLE_AHEAD_NS:g}e-9",
-    ]
     # The edges that read_loop passes are those of a 10 ns clock, so only the cycles are used.
-    return lines + stimulus.read_loop([cycle for cycle, _address, _data in reads], read,
-                                      {"data": [data for _cycle, _address, data in reads]})
-
-
-def control(accesses):
-    lines = ["run"] + checks(accesses)
-    lines += [
-        "",
-        "* Clock shape as run",
-        "meas tran first_rise when v(clk)=$&half rise=2",
-        "meas tran first_fall when v(clk)=$&half fall=2",
-        "meas tran second_rise when v(clk)=$&half rise=3",
-        "let high_ns = (first_fall - first_rise) * 1e9",
-        "let low_ns = (second_rise - first_fall) * 1e9",
-        "print errors high_ns low_ns",
-    ]
-    return "\n".join(lines)
+    return bitline.read_checks(stimulus.expected_reads(accesses))
 
 
 def sweep_control(accesses):
@@ -176,12 +121,6 @@ def shape_deck(title, banner, control_text, high_ns, low_ns):
                          waves=waves(accesses), parameters=parameters, run=False)
 
 
-def deck_text():
-    return shape_deck("flebit clock shape testbench",
-                      "clock_shape.sp  reads and writes at the shortest clock high and low",
-                      control(sequence()), CLOCK_HIGH_NS, CLOCK_LOW_NS)
-
-
 def sweep_text():
     return shape_deck("flebit clock shape sweep",
                       "clock_sweep.sp  shortest clock high and low of error-free access",
@@ -190,11 +129,12 @@ def sweep_text():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 2 and argv[0] == "sweep":
-        with open(argv[1], "w") as stream:
-            stream.write(sweep_text())
-        return 0
-    return stimulus.command(argv, __doc__, deck_text)
+    if len(argv) != 2 or argv[0] != "sweep":
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    with open(argv[1], "w") as stream:
+        stream.write(sweep_text())
+    return 0
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ SETUP_NS = 2.5
 SAMPLE_NS = 9.5
 RESET_CYCLES = 1
 Q_LOAD_FF = 10.0
+RELTOL = "1e-3"
 
 # Source impedance of each driven pin
 CLOCK_OHMS = 200
@@ -73,7 +74,7 @@ def expected_reads(accesses):
     return reads
 
 
-def _pwl(points):
+def pwl(points):
     """A PWL source text from (time_ns, level) steps, level 0 or 1 of VDD."""
     text = ["0 0"] if points[0][1] == 0 else ["0 {vdd}"]
     level = points[0][1]
@@ -115,8 +116,8 @@ def input_waveforms(accesses, stop_clock_after=None):
     reset = [(0.0, 0), (edge_ns(0) - SETUP_NS, 1)]
 
     pins = input_steps(accesses, lambda cycle: edge_ns(cycle) - SETUP_NS, 0.0)
-    waves = {"CLK": _pwl(clock), "RST_N": _pwl(reset)}
-    waves.update({pin: _pwl(points) for pin, points in pins.items()})
+    waves = {"CLK": pwl(clock), "RST_N": pwl(reset)}
+    waves.update({pin: pwl(points) for pin, points in pins.items()})
     return waves
 
 
@@ -170,7 +171,7 @@ def deck(title, banner, accesses, control, saves, initial="", options="", stop_c
     # Never set interp here: with it, ngspice 45 wrote clock and bitline samples tens of
     # volts off the rails on this macro. KLU at reltol 1e-3 gave the same waveforms as
     # the default solver in two thirds of the time.
-    lines.append(".options method=gear reltol=1e-3 klu" + (" " + options if options else ""))
+    lines.append(f".options method=gear reltol={RELTOL} klu" + (" " + options if options else ""))
     lines += [".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8)]
     stop = stop_ns(accesses) if stop_at_ns is None else stop_at_ns
     lines.append(f".tran 0.05n {stop:.3f}n 0 {max_step_ns:g}n")
@@ -212,14 +213,15 @@ def cell_loop(body):
             + ["  let row = row + 1", "end"])
 
 
-def read_loop(cycles, body, values=None):
+def read_loop(cycles, body, values=None, edges=None):
     """Control lines that run body for every read cycle given.
 
     Inside, cycle and edge (ns) hold the cycle and its rising edge, $kk and $edge_ns the same as
-    text, and each name of values holds that read's entry of its list.
+    text, and each name of values holds that read's entry of its list. edges gives the rising
+    edges where the clock is not the 10 ns one of edge_ns.
     """
     values = dict(values or {})
-    values["edges"] = [edge_ns(cycle) for cycle in cycles]
+    values["edges"] = [edge_ns(cycle) for cycle in cycles] if edges is None else list(edges)
     lines = ["compose read_cycles values " + " ".join(str(cycle) for cycle in cycles)]
     lines += [f"compose read_{name} values " + " ".join(f"{value:g}" for value in entries)
               for name, entries in values.items()]

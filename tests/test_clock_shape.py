@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_clock_shape.py  clock shape decks and their read checks
+# test_clock_shape.py  clock sweep deck and its read checks
 # ==============================================================================
 
 import re
@@ -22,21 +22,16 @@ def control_of(text):
 # Deck text
 # ------------------------------------------------------------------------------
 
-def test_deck_runs_once_at_the_datasheet_minimums():
-    text = clock_shape.deck_text()
-    assert f".param clock_high={clock_shape.CLOCK_HIGH_NS:g} clock_low={clock_shape.CLOCK_LOW_NS:g}" in text
-    control = control_of(text).split("\n")
-    assert control.count("run") == 1
-    assert "alterparam" not in text
-    assert "print errors high_ns low_ns" in control
-
-
 def test_sweep_shortens_each_phase_with_the_other_at_5_ns():
     control = control_of(clock_shape.sweep_text())
     assert "alterparam clock_high = $value_ns" in control and "alterparam clock_low = 5" in control
     assert "alterparam clock_low = $value_ns" in control and "alterparam clock_high = 5" in control
     assert list(clock_shape.SWEEP_NS) == sorted(clock_shape.SWEEP_NS, reverse=True)
     assert "print min_high_ns min_low_ns" in control
+
+
+def test_only_the_sweep_is_written():
+    assert clock_shape.main(["deck", "x.sp"]) == 2
 
 
 def test_edges_follow_the_parameters():
@@ -46,7 +41,7 @@ def test_edges_follow_the_parameters():
 
 
 def test_no_column_is_typed_out():
-    control = control_of(clock_shape.deck_text())
+    control = control_of(clock_shape.sweep_text())
     assert not re.search(r"\bq\d+\b", control)
 
 

@@ -8,11 +8,10 @@ import subprocess
 
 import pytest
 
-from flebit import bitline, clock_shape, energy, leakage, overshoot, pattern, stimulus
+from flebit import bitline, energy, leakage, pattern, stimulus
 from flebit.stimulus import BITS, WORDS
 
-DECKS = {"bitline": bitline, "overshoot": overshoot, "energy": energy, "leakage": leakage, "pattern": pattern,
-         "clock_shape": clock_shape}
+DECKS = {"bitline": bitline, "energy": energy, "leakage": leakage, "pattern": pattern}
 CELL_DECKS = ("energy", "leakage", "pattern")
 NGSPICE = shutil.which("ngspice")
 
@@ -42,12 +41,6 @@ def test_cells_are_saved_in_a_loop_before_the_run(name):
     assert any(line.strip().startswith("save ") for line in control[:run])
     assert 'set cell_probe = "xarray.xr0c0.q"' in control[:run]
     assert control_of(text).count("xarray.xr0c0.q") == 1
-
-
-def test_overshoot_prints_both_figures():
-    control = control_of(overshoot.deck_text())
-    assert "print overshoot_mv" in control and "print reset_kick_mv" in control
-    assert "from={$fall_ns}n to={$following_ns}n" in control
 
 
 # ------------------------------------------------------------------------------

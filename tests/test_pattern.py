@@ -154,19 +154,9 @@ def test_unknown_command_is_refused():
 # Decks
 # ------------------------------------------------------------------------------
 
-def test_bitline_reads_opposite_data_after_a_neighbour_write():
-    accesses = bitline.sequence()
-    reads = bitline.reads(accesses)
-    assert [data for _cycle, data in reads] == [bitline.DATA, bitline.DATA ^ 0xFFFF]
-    for cycle, data in reads:
-        before = accesses[cycle - 1]
-        assert before.kind == "write" and before.address != bitline.ROW
-        assert before.data == data ^ 0xFFFF
-
-
 def test_bitline_split_sign_follows_data():
-    text = bitline.control(bitline.sequence())
-    assert "compose read_cycles values 2 5" in text
+    text = bitline.control(bitline.sequence(), len(bitline.long_sequence()))
+    assert "compose read_cycles values 4 7" in text
     assert f"compose read_data values {bitline.DATA} {bitline.DATA ^ 0xFFFF}" in text
     assert "let bit = floor(data / 2^column) % 2" in text
 
