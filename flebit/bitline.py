@@ -43,6 +43,7 @@ LEVEL_FRACTION = 0.2
 
 # Time steps
 TIGHT_RELTOL = "1e-4"
+LOOSE_RELTOL = "3e-3"
 TIGHT_LEAD_NS = 0.5
 
 
@@ -145,16 +146,16 @@ def tight_spans(accesses, cycles):
 
 
 def run_lines(accesses, cycles):
-    # At reltol 1e-3 the split came out 81 ps late at ss and 85 C against a 10 ps step at
-    # reltol 1e-4, and the step limit alone cannot fix it without the cost of a 10 ps step.
-    # ngspice has no step control that changes with time, so the run stops around each long
-    # read and resumes at the tight reltol there. delete also clears the save list, which the
-    # running analysis no longer reads.
+    # At reltol 1e-3 throughout, the split came out 81 ps late at ss and 85 C against a 10 ps
+    # step at reltol 1e-4, and only a step limit near 10 ps fixed it that way. ngspice has no
+    # step control that changes with time, so the run stops around each long read and resumes
+    # at reltol 1e-4 there. The writes and the short-clock cycles, where nothing is timed, run
+    # at 3e-3. delete also clears the save list, which the running analysis no longer reads.
     lines = ["* Long reads at the tight reltol"]
     command = "run"
     for start, end in tight_spans(accesses, cycles):
         lines += [f"stop when time > {start:g}n", command, "delete all", f"option reltol={TIGHT_RELTOL}",
-                  f"stop when time > {end:g}n", "resume", "delete all", f"option reltol={stimulus.RELTOL}"]
+                  f"stop when time > {end:g}n", "resume", "delete all", f"option reltol={LOOSE_RELTOL}"]
         command = "resume"
     return lines + [command]
 
@@ -318,7 +319,7 @@ def deck_text():
     return stimulus.deck("flebit read path testbench",
                          "bitline.sp  split, excursions, clock to Q and short clock",
                          accesses, control(accesses, cycles), saves(), initial=initial, stop_at_ns=stop,
-                         waves=waves(accesses, cycles), run=False)
+                         waves=waves(accesses, cycles), run=False, reltol=LOOSE_RELTOL)
 
 
 def main(argv=None):

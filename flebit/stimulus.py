@@ -142,7 +142,7 @@ def supply_current(blocks=top.BLOCKS):
 
 
 def deck(title, banner, accesses, control, saves, initial="", options="", stop_clock_after=None,
-         max_step_ns=0.1, stop_at_ns=None, setup="", waves=None, parameters="", run=True):
+         max_step_ns=0.1, stop_at_ns=None, setup="", waves=None, parameters="", run=True, reltol=RELTOL):
     """The text of a whole-macro deck: sources, macro, loads, analysis and control.
 
     setup holds the control lines that must come before the run, such as save commands.
@@ -171,7 +171,7 @@ def deck(title, banner, accesses, control, saves, initial="", options="", stop_c
     # Never set interp here: with it, ngspice 45 wrote clock and bitline samples tens of
     # volts off the rails on this macro. KLU at reltol 1e-3 gave the same waveforms as
     # the default solver in two thirds of the time.
-    lines.append(f".options method=gear reltol={RELTOL} klu" + (" " + options if options else ""))
+    lines.append(f".options method=gear reltol={reltol} klu" + (" " + options if options else ""))
     lines += [".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8)]
     stop = stop_ns(accesses) if stop_at_ns is None else stop_at_ns
     lines.append(f".tran 0.05n {stop:.3f}n 0 {max_step_ns:g}n")

@@ -72,7 +72,8 @@ def test_long_reads_run_at_the_tight_reltol():
     assert [line for line in lines if line in ("run", "resume")] == ["run"] + ["resume"] * 6
     tight = lines.index(f"option reltol={bitline.TIGHT_RELTOL}")
     assert lines[tight - 3:tight] == ["stop when time > 24.5n", "run", "delete all"]
-    assert lines[-2:] == [f"option reltol={stimulus.RELTOL}", "resume"]
+    assert lines[-2:] == [f"option reltol={bitline.LOOSE_RELTOL}", "resume"]
+    assert f".options method=gear reltol={bitline.LOOSE_RELTOL} klu" in bitline.deck_text()
 
 
 def test_deck_prints_every_figure_once():
