@@ -145,15 +145,19 @@ def tight_spans(accesses, cycles):
     return spans
 
 
-def run_lines(accesses, cycles):
-    # At reltol 1e-3 throughout, the split came out 81 ps late at ss and 85 C against a 10 ps
-    # step at reltol 1e-4, and only a step limit near 10 ps fixed it that way. ngspice has no
-    # step control that changes with time, so the run stops around each long read and resumes
-    # at reltol 1e-4 there. The writes and the short-clock cycles, where nothing is timed, run
-    # at 3e-3. delete also clears the save list, which the running analysis no longer reads.
+def run_lines(accesses, cycles, stop_at_ns):
+    # At reltol 1e-3 throughout, the split at ss and 85 C came out 81 ps late against a 10 ps
+    # step at reltol 1e-4. ngspice has no step control that changes with time, so the run stops
+    # around each long read and resumes there at 1e-4, and runs the writes and short-clock
+    # cycles, where nothing is timed, at 3e-3. delete also clears the save list, which the
+    # running analysis no longer reads. A resume after the end of the run ran it again from zero.
+    spans = tight_spans(accesses, cycles)
+    if spans[-1][1] >= stop_at_ns:
+        raise ValueError(f"the tight span up to {spans[-1][1]:g} ns does not end before the run stops "
+                         f"at {stop_at_ns:g} ns")
     lines = ["* Long reads at the tight reltol"]
     command = "run"
-    for start, end in tight_spans(accesses, cycles):
+    for start, end in spans:
         lines += [f"stop when time > {start:g}n", command, "delete all", f"option reltol={TIGHT_RELTOL}",
                   f"stop when time > {end:g}n", "resume", "delete all", f"option reltol={LOOSE_RELTOL}"]
         command = "resume"
@@ -282,8 +286,12 @@ def shape_lines(accesses, cycles):
     ]
 
 
+def stop_ns(accesses, cycles):
+    return edges(accesses, cycles)[-1] + 0.5
+
+
 def control(accesses, cycles):
-    lines = run_lines(accesses, cycles) + ["", "let half = v(vdd)[0] / 2", ""]
+    lines = run_lines(accesses, cycles, stop_ns(accesses, cycles)) + ["", "let half = v(vdd)[0] / 2", ""]
     lines += split_lines(accesses, cycles) + [""]
     lines += excursion_lines(accesses, cycles) + [""]
     lines += output_lines(accesses, cycles) + [""]
@@ -315,11 +323,11 @@ def deck_text():
     accesses = sequence()
     cycles = len(long_sequence())
     initial = stimulus.initial_states("xarray", stimulus.checkerboard)
-    stop = edges(accesses, cycles)[-1] + 0.5
     return stimulus.deck("flebit read path testbench",
                          "bitline.sp  split, excursions, clock to Q and short clock",
-                         accesses, control(accesses, cycles), saves(), initial=initial, stop_at_ns=stop,
-                         waves=waves(accesses, cycles), run=False, reltol=LOOSE_RELTOL)
+                         accesses, control(accesses, cycles), saves(), initial=initial,
+                         stop_at_ns=stop_ns(accesses, cycles), waves=waves(accesses, cycles), run=False,
+                         reltol=LOOSE_RELTOL)
 
 
 def main(argv=None):

@@ -68,12 +68,18 @@ def test_long_reads_run_at_the_tight_reltol():
     accesses = bitline.sequence()
     spans = bitline.tight_spans(accesses, LONG)
     assert spans == [(24.5, 45.0), (54.5, 65.0), (84.5, 95.0)]
-    lines = bitline.run_lines(accesses, LONG)
+    lines = bitline.run_lines(accesses, LONG, bitline.stop_ns(accesses, LONG))
     assert [line for line in lines if line in ("run", "resume")] == ["run"] + ["resume"] * 6
     tight = lines.index(f"option reltol={bitline.TIGHT_RELTOL}")
     assert lines[tight - 3:tight] == ["stop when time > 24.5n", "run", "delete all"]
     assert lines[-2:] == [f"option reltol={bitline.LOOSE_RELTOL}", "resume"]
     assert f".options method=gear reltol={bitline.LOOSE_RELTOL} klu" in bitline.deck_text()
+
+
+def test_a_span_up_to_the_end_of_the_run_is_refused():
+    accesses = bitline.long_sequence()
+    with pytest.raises(ValueError, match="does not end before"):
+        bitline.run_lines(accesses, LONG, stimulus.edge_ns(LONG))
 
 
 def test_deck_prints_every_figure_once():
