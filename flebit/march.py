@@ -21,6 +21,8 @@ ADDRESS_BITS = 4
 ZERO = 0x0000
 ONE = 0xFFFF
 
+MAX_STEP_NS = 0.3
+
 # March C- elements as (order, operations); the two "either order" elements run up
 ELEMENTS = [
     ("up", ["w0"]),
@@ -169,7 +171,7 @@ def deck_text():
     lines += ["", stimulus.RULE, "* Analysis", stimulus.RULE]
     lines.append(".options method=gear reltol=1e-3 klu")
     lines += [".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8)]
-    lines.append(f".tran 0.05n {stimulus.stop_ns(accesses):.3f}n 0 {pattern.MAX_STEP_NS:g}n")
+    lines.append(f".tran 0.05n {stimulus.stop_ns(accesses):.3f}n 0 {MAX_STEP_NS:g}n")
 
     after = ["set wr_singlescale", "set wr_vecnames",
              f"wrdata {Q_FILE} " + " ".join(pattern.Q_COLUMNS[1:]),

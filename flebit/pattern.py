@@ -24,7 +24,17 @@ Q_COLUMNS = ["time", "v(clk)", "v(vdd)"] + [f"v(q{bit})" for bit in range(BITS)]
 # A read bit counts as correct only within this share of VDD of its rail
 LEVEL_FRACTION = 0.2
 
-MAX_STEP_NS = 0.3
+# Inputs switch with the falling clock edge, 5 ns from either rising edge, so
+# their PWL corners fall on the clock's own breakpoints and add no time points.
+CHANGE_AFTER_NS = stimulus.PERIOD_NS / 2
+
+# No step limit of its own: the clock's breakpoints and the truncation error set
+# the step. Without a limit ngspice would hold it to the 50 ps print step.
+MAX_STEP_NS = stimulus.PERIOD_NS / 2
+
+# The direct operating point failed at tt and at ss, so the run goes straight
+# to gmin stepping, which finds the same solution in fewer iterations.
+OPTIONS = "noopiter"
 
 
 def checkerboard(word):
@@ -74,11 +84,10 @@ def deck_text():
         f"wrdata {Q_FILE} " + " ".join(Q_COLUMNS[1:]),
         stimulus.cell_state_control(PREFIX, CELL_FILE),
     ])
-    # A 0.3 ns step limit took 14 % off the run and moved the bitline split
-    # at tt by 1 ps against 0.1 ns, both 24 ps from a 10 ps reference step.
+    waves = stimulus.input_waveforms(accesses, change_after_ns=CHANGE_AFTER_NS)
     return stimulus.deck("flebit pattern testbench", "pattern.sp  checkerboard, inverse and address-in-data",
                          accesses, control, saves, initial=initial_states(), max_step_ns=MAX_STEP_NS,
-                         setup=stimulus.cell_saves(PREFIX))
+                         setup=stimulus.cell_saves(PREFIX), waves=waves, options=OPTIONS)
 
 
 def count_errors(table, accesses):

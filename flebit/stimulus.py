@@ -104,8 +104,12 @@ def input_steps(accesses, change_at, start):
     return pins
 
 
-def input_waveforms(accesses, stop_clock_after=None):
-    """Levels of every macro input over the sequence, as PWL texts by pin."""
+def input_waveforms(accesses, stop_clock_after=None, change_after_ns=None):
+    """Levels of every macro input over the sequence, as PWL texts by pin.
+
+    The inputs of an access change SETUP_NS ahead of its rising edge, or with change_after_ns
+    given, that long after the rising edge before it.
+    """
     cycles = len(accesses)
     last_clock = cycles if stop_clock_after is None else stop_clock_after
     clock = [(0.0, 0)]
@@ -114,7 +118,10 @@ def input_waveforms(accesses, stop_clock_after=None):
         clock += [(rise, 1), (rise + PERIOD_NS / 2, 0)]
     reset = [(0.0, 0), (edge_ns(0) - SETUP_NS, 1)]
 
-    pins = input_steps(accesses, lambda cycle: edge_ns(cycle) - SETUP_NS, 0.0)
+    if change_after_ns is None:
+        pins = input_steps(accesses, lambda cycle: edge_ns(cycle) - SETUP_NS, 0.0)
+    else:
+        pins = input_steps(accesses, lambda cycle: edge_ns(cycle) - PERIOD_NS + change_after_ns, 0.0)
     waves = {"CLK": _pwl(clock), "RST_N": _pwl(reset)}
     waves.update({pin: _pwl(points) for pin, points in pins.items()})
     return waves

@@ -2,6 +2,8 @@
 # test_pattern.py  pattern sequence, error count and cell state check
 # ==============================================================================
 
+import re
+
 import numpy
 import pytest
 
@@ -176,3 +178,28 @@ def test_pwl_levels_follow_sequence():
     assert "{vdd}" in waves["D0"] and waves["D1"] == "pwl(0 0)"
     assert waves["A1"] == "pwl(0 0)"
     assert f"{stimulus.edge_ns(0) - stimulus.SETUP_NS:.3f}n" in waves["A0"]
+
+
+def test_inputs_can_change_after_the_edge_before():
+    accesses = [Access("write", 1, 0x0001), Access("read", 0)]
+    waves = stimulus.input_waveforms(accesses, change_after_ns=5.0)
+    assert waves["A0"] == "pwl(0 0 10.000n 0 10.080n {vdd} 20.000n {vdd} 20.080n 0)"
+    assert waves["WE"] == "pwl(0 0 10.000n 0 10.080n {vdd} 20.000n {vdd} 20.080n 0)"
+    assert waves["CLK"] == stimulus.input_waveforms(accesses)["CLK"]
+    assert waves["RST_N"] == stimulus.input_waveforms(accesses)["RST_N"]
+
+
+def pwl_corners(text, source):
+    line = re.search(rf"(?ms)^V{source} \S+ 0 pwl\((.*?)\)", text)[1].replace("\n+", " ")
+    return {word for word in line.split()[::2] if word.endswith("n")}
+
+
+def test_pattern_inputs_switch_on_falling_clock_edges():
+    text = pattern.deck_text()
+    clock = pwl_corners(text, "clk")
+    falling = {f"{stimulus.edge_ns(cycle) - stimulus.PERIOD_NS / 2 + shift:.3f}n"
+               for cycle in range(len(pattern.sequence())) for shift in (0.0, stimulus.EDGE_NS)}
+    assert falling <= clock
+    for pin in ["ce", "we", "a0", "a3", "d0", "d15"]:
+        corners = pwl_corners(text, pin)
+        assert corners and corners <= falling, pin
