@@ -14,6 +14,7 @@ held more runs than cores.
 
 import collections
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,8 @@ class CpuError(Exception):
 
 
 Run = collections.namedtuple("Run", "part bench point seconds")
+
+NESTED = re.compile(r"(^|[\s/])signoff run\b")
 
 
 def birth_times(paths):
@@ -49,7 +52,8 @@ def classify(relative):
     """(part, bench, point) of a log, from its path inside the output folder.
 
     part is "rows" or "fault NAME", bench the bench or check, and point the
-    corner folder of a bench run ("" for a check such as drc or lvs).
+    corner folder of a bench run ("" for a check such as drc or lvs). A fault's
+    own sign-off run writes into faults/NAME/run/.
     """
     parts = list(relative.parts[:-1])
     where = "rows"
@@ -58,6 +62,8 @@ def classify(relative):
             raise CpuError(f"{relative}: a log directly under faults/ belongs to no fault")
         where = f"fault {parts[1]}"
         parts = parts[2:]
+        if parts[:1] == ["run"]:
+            parts = parts[1:]
     if parts and parts[0] == "spec":
         if len(parts) != 3:
             raise CpuError(f"{relative}: a bench run is spec/BENCH/POINT/NAME.log")
@@ -78,6 +84,10 @@ def runs(folder):
         log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.is_file():
             raise CpuError(f"{command}: its log {log.name} is missing, so the run never started or was removed")
+        # A planted fault's own sign-off run only waits for the runs that it
+        # starts, and those are counted where they ran.
+        if NESTED.search(command.read_text(errors="replace")):
+            continue
         logs.append(log)
 
     born = birth_times(logs)
@@ -90,7 +100,16 @@ def runs(folder):
         if seconds < -1:
             raise CpuError(f"{log}: last written {-seconds:.0f} s before it was made")
         found.append(Run(*classify(log.relative_to(folder)), max(seconds, 0.0)))
-    return found
+    return merged(found)
+
+
+def merged(found):
+    """One Run for each bench point or check, its logs' seconds summed (a deck and its post script)."""
+    totals = {}
+    for run in found:
+        key = run[:3]
+        totals[key] = totals.get(key, 0.0) + run.seconds
+    return [Run(*key, seconds) for key, seconds in totals.items()]
 
 
 def table(found):

@@ -9,11 +9,11 @@ import pytest
 from flebit import cpu
 
 
-def make_run(folder, relative, seconds):
+def make_run(folder, relative, seconds, command="cd . && tool"):
     """A tool run as signoff leaves it: NAME.log.cmd, then NAME.log written seconds after its birth."""
     log = folder / relative
     log.parent.mkdir(parents=True, exist_ok=True)
-    log.with_name(log.name + ".cmd").write_text("cd . && tool\n")
+    log.with_name(log.name + ".cmd").write_text(command + "\n")
     log.write_text("done\n")
     born = cpu.birth_times([log])[str(log)]
     os.utime(log, (born + seconds, born + seconds))
@@ -29,7 +29,9 @@ def folder(tmp_path):
     make_run(tmp_path, "spec/sense/fs_sample_1/run.log", 30)
     make_run(tmp_path, "spec/sense/fs_sample_1/post.log", 2)
     make_run(tmp_path, "spec/model/fs/command.log", 400)
-    make_run(tmp_path, "faults/sense_narrow_input/spec/sense/fs_sample_1/run.log", 40)
+    make_run(tmp_path, "faults/sense_narrow_input/run.log", 45,
+             "cd /var/tmp/x/flebit && /opt/signoff/bin/signoff run signoff/flebit.toml --only =spec")
+    make_run(tmp_path, "faults/sense_narrow_input/run/spec/sense/fs_sample_1/run.log", 40)
     make_run(tmp_path, "lvs/flebit_array.log", 5)
     return tmp_path
 
@@ -44,15 +46,21 @@ def test_each_run_has_its_seconds_and_place(folder):
     assert found[("rows", "model", "fs")] == pytest.approx(400, abs=0.01)
     assert found[("fault sense_narrow_input", "sense", "fs_sample_1")] == pytest.approx(40, abs=0.01)
     assert found[("rows", "lvs", "")] == pytest.approx(5, abs=0.01)
-    assert len(cpu.runs(folder)) == 6
+    assert len(cpu.runs(folder)) == 5
+
+
+def test_a_faults_own_signoff_run_is_not_counted_again(folder):
+    faults = [run for run in cpu.runs(folder) if run.part.startswith("fault")]
+    assert [(run.bench, run.point) for run in faults] == [("sense", "fs_sample_1")]
 
 
 def test_sums_by_bench_and_part(folder):
     lines = cpu.table(cpu.runs(folder))
-    assert any(line.split() == ["rows", "sense", "2", "32.0"] for line in lines)
-    assert any(line.split() == ["rows", "5", "537.0"] for line in lines)
+    # the deck and its post script make one run of their point
+    assert any(line.split() == ["rows", "sense", "1", "32.0"] for line in lines)
+    assert any(line.split() == ["rows", "4", "537.0"] for line in lines)
     assert any(line.split() == ["fault", "sense_narrow_input", "1", "40.0"] for line in lines)
-    assert lines[-1].split() == ["total", "6", "577.0"]
+    assert lines[-1].split() == ["total", "5", "577.0"]
 
 
 @pytest.mark.parametrize("first, second", [(("alpha", 300), ("beta", 20)), (("alpha", 20), ("beta", 300))])
