@@ -63,6 +63,11 @@ failure 2.7), and the table gives those runs. The bitcell, write-driver and
 leakage crossings simulate no sense amplifier and were not repeated. The
 scaled-wiring run of section 3 was made with the former reset PMOS.
 
+The overshoot bench of these runs is now part of the bitline bench, whose one
+deck a point prints the split, the excursions, clock to Q and the short-clock
+errors, and ``make crossings`` runs that bench in its place. The crossings
+were not run again with the merged deck.
+
 2 Results
 ---------
 

@@ -179,8 +179,8 @@ Every input is sampled by the rising edge of CLK, and Q changes only after the
 falling edge of a read cycle. The timing parameters are given in the table
 below. The transistor figures are the worst over the five corners at both
 temperature ends, with the extracted array and the routed controller with its
-extracted wire loads (run H). The model figures come from the real-number
-model with the parameters that its command bench extracted at tt (run H).
+extracted wire loads (run L1). The model figures come from the real-number
+model with the parameters that its command bench extracted at tt (run L1).
 
 .. list-table::
    :header-rows: 1
@@ -215,12 +215,12 @@ model with the parameters that its command bench extracted at tt (run H).
      - A, D, WE and CE valid before rising CLK
      - 1.0 ns
      -
-     - input_setup row, every corner
+     - input_setup row (trials at 0.7 ns), every corner
    * - tH
      - A, D, WE and CE held after rising CLK
      - 0.75 ns
      -
-     - input_hold row, every corner
+     - input_hold row (trials at 0.5 ns), every corner
    * - tREC
      - RST_N high before the first rising CLK
      - 2.5 ns
@@ -229,10 +229,14 @@ model with the parameters that its command bench extracted at tt (run H).
 
 The datasheet limits above hold margin over the simulated figures, which are
 listed in the next table with the condition at which each was worst and the
-limit of its row (run H, extracted array, routed controller). Run I, on
-commit dd9012c, gave the same figures but for the input setup, 0.642 ns (WE
-at ss, 1.08 V, -40 C), and the input hold, 0.272 ns (CE at ff, 1.32 V,
--40 C), searched on the routed controller with the blocks that load it.
+limit of its row (run L1, extracted array, routed controller). The input
+setup and hold figures come from the search that ``make input_timing`` now
+runs outside CI, as it ran in CI in run I on commit dd9012c, on the routed
+controller with the blocks that load it. In CI the input_setup and
+input_hold rows judge trials in which every input of a kind changes 0.7 ns
+ahead of or 0.5 ns after the rising edge, measured between the 50 % crossings
+at the pins, and every trial passed at every corner and both temperature
+ends (run L1).
 
 .. list-table::
    :header-rows: 1
@@ -243,33 +247,36 @@ at ss, 1.08 V, -40 C), and the input hold, 0.272 ns (CE at ff, 1.32 V,
      - Worst at
      - Row limit
    * - Falling CLK to Q, slowest bit at 50 %
-     - 1.233 ns
-     - ss, 1.08 V, 85 C (0.750 ns at tt)
+     - 1.199 ns
+     - ss, 1.08 V, -40 C (0.732 ns at tt)
      - 1.5 ns, clock_to_q
    * - Rising CLK to 100 mV split on row 15
-     - 2.013 ns
-     - ss, 1.08 V, 85 C (1.280 ns at tt)
+     - 1.945 ns
+     - ss, 1.08 V, 85 C (1.247 ns at tt)
      - 3 ns, bitline_split
    * - Sense decision ahead of precharge
-     - 0.288 ns
+     - 0.280 ns
      - ff, 1.32 V, -40 C
      - at least 0.2 ns, phase_sense_decided
-   * - Input setup (WE; A 0.342, D 0.445, CE 0.629 ns)
+   * - Input setup (WE; A 0.342, D 0.445, CE 0.629 ns), search of run H
      - 0.641 ns
-     - ss, 1.08 V, 85 C
-     - 0.7 ns, input_setup
-   * - Input hold (CE; WE 0.259 ns, A and D below 0 ns)
+     - ss, 1.08 V, 85 C (0.642 ns at -40 C, run I)
+     - 0.7 ns, input_setup trials
+   * - Input hold (CE; WE 0.259 ns, A and D below 0 ns), search of run H
      - 0.272 ns
      - ff, 1.32 V, 85 C
-     - 0.5 ns, input_hold
+     - 0.5 ns, input_hold trials
    * - Read errors with CLK 4 ns high and 4 ns low
      - 0
      - every corner, both ends
      - 0, clock_shape
 
 The read access time from the rising edge is tCH plus tCQ, so Q is valid
-6.23 ns after the rising edge at 100 MHz and 50 % duty cycle in the worst
-case (run H). The input search passes the trial closest to each failing edge
+6.20 ns after the rising edge at 100 MHz and 50 % duty cycle in the worst
+case (run L1). The figures of run L1 come from a read path testbench that
+integrates each read at reltol 1e-4, and are about 3 % shorter than those of
+run H (1.233 ns to Q, 2.013 ns to the split), whose testbenches ran at 1e-3
+and came out late against a tight reference. The input search passes the trial closest to each failing edge
 on a grid of 0.1 ns for A and D and 0.2 ns for CE and WE setup, and the
 hold of CE and WE is a single trial with the input changing 0.3 ns after
 the edge, so each figure lies at or above the true edge. Run H searched on
@@ -293,9 +300,9 @@ table hold 2.25 ns over the slow corner's figures; sf and fs and a shortened
 phase with the other below 5 ns were not swept.
 
 The falling CLK to Q delay at tt agrees with the transistors within
-0.84 % in the model: 0.757 ns against 0.751 ns on the transistors with the
-extracted array (model_agreement row, run H). Access time from the rising edge
-is 5.757 ns in the model and 5.751 ns on the transistors at tt (run H).
+0.97 % in the model: 0.758 ns against 0.751 ns on the transistors with the
+extracted array (model_agreement row, run L1). Access time from the rising
+edge is 5.758 ns in the model and 5.751 ns on the transistors at tt (run K5).
 
 6 Power
 -------
@@ -387,8 +394,8 @@ made by ``make margins300`` outside CI).
 
 The nominal cell has a read static noise margin of 158.7 mV at fs, 1.08 V and
 85 C, and its worst sample of 30 there has 123.3 mV (run E7, section 10). The
-sense amplifier's offset without mismatch is -1.08 mV at tt (model_sense_offset
-row, run H).
+sense amplifier's offset without mismatch is -1.15 mV at tt and -0.90 mV at
+fs (model_sense_offset rows, run L1).
 
 8 Area
 ------
@@ -419,9 +426,9 @@ total area is not given.
 9 Figures not met
 -----------------
 
-Every row of the specification and every own row was met in runs H and I,
-and the two stretch rows as well. Two aims of the project stand open in the
-pending list, which CI prints.
+Every row of the specification and every own row was met in run L1, and the
+two stretch rows as well. Three aims of the project stand open in the pending
+list, which CI prints, with the column periphery, which is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -435,8 +442,15 @@ pending list, which CI prints.
      - About 1.6 pJ, kept for margin under the 2 pJ limit. What is left
        needs another sense circuit or a replica-timed wordline.
    * - ci_wall_time
-     - 84 minutes of CI wall time (run I; 140 minutes in run H)
-     - 30 minutes. The pattern runs alone take up to 34 minutes (run I).
+     - 37.4 minutes of CI wall time and 14,584 CPU s on 8 cores (run L1;
+       84 minutes in run I)
+     - 30 minutes and 12,600 CPU s. The pattern runs take about 18 minutes
+       each (run L1).
+   * - pattern_step_accuracy
+     - Wordline, SAE and Q crossings of the pattern testbench up to 87 ps
+       late at ss against a 10 ps reference (run K16)
+     - 10 ps. The settings that meet it cost at least 1.43 times the run,
+       and the timing rows are judged by testbenches at reltol 1e-4.
 
 10 Curves
 ---------
@@ -478,10 +492,11 @@ named under each.
 11 Runs
 -------
 
-Each figure above names one of the runs below. Run H is a run of ``.ci/run``
-on a clean clone with an empty HOME. The other runs are ``signoff sim`` runs of
-one bench or target, made on 2026-12-25 and listed with the README's runs, where
-each names its commit.
+Each figure above names one of the runs below. Runs H and L1 are runs of
+``.ci/run`` on a clean clone with an empty HOME. The other runs are ``signoff
+sim`` runs of one bench or target, made on 2026-12-25 and 2026-12-26 and
+listed in "flebit runs and studies", section 12, where each names its
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -493,6 +508,15 @@ each names its commit.
    * - H
      - ``.ci/run`` on a clean clone, empty HOME
      - commit 447e9da, routed controller, extracted array
+   * - L1
+     - ``.ci/run`` on a clean clone, empty HOME
+     - commit 0790fad, routed controller, extracted array
+   * - K5
+     - ``signoff sim signoff/flebit.toml model model_blocks``
+     - commit 7d4b930
+   * - K16
+     - pattern deck over ten accesses at ss and tt against a 10 ps reference
+     - commits 48a3040 and dd47014
    * - E7
      - ``signoff sim signoff/flebit.toml snm --corner fs --at temp=85``, with
        ``--samples 0`` and with ``--samples 30``

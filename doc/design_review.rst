@@ -251,3 +251,93 @@ Runs named D are single-bench ``signoff sim`` runs listed in the README.
        section 3). The other wiring crossings change only the kit's
        resistors and capacitors outside the array.
      - Crossings table.
+
+5 Review at the third turn
+--------------------------
+
+The project as landed with every row met was rerun from a clean clone, and
+the plan's sections on layout, CPU time and the order of work were read by a
+reviewer who had no part in them. The CPU budget of the whole of CI, 17,000
+CPU s with 12,600 as the goal, follows from R18 and R22. Runs K and L are
+named in the runs and studies document, section 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Run I spent about 9 CPU hours, and a clean-clone rerun 30,807 CPU s
+       in 5231 s of wall time, so on a 2-core machine CI would take over
+       four hours against its limit of 7200 s.
+     - high
+     - Repeated points removed, the whole-macro decks of own rows merged
+       into one, trials at the limits in place of the input searches,
+       sense searches that stop each step at its decision, a cheaper
+       pattern run and model bench, and run limits of 1.5 times the
+       measured time with patience gone.
+     - CPU table of run L1 from make cpu, and the wall time of the 2-core
+       run L2, in the README.
+   * - R19
+     - The bitline bench ran ss at each temperature twice, once at the
+       locked split row's 1.08 V and once at the ss corner's own supply,
+       which signoff keys apart, and the model bench at fs also ran the
+       whole-macro read that only the tt agreement row judges.
+     - medium
+     - Each own row on those runs is split into an ss row with the locked
+       row's conditions and a row at tt, ff, sf and fs with the temperature
+       ends only. The fs offset row reads a block-only model bench,
+       model_blocks, which leaves the whole-macro read out.
+     - Run L1: eleven runs of the bitline bench, the model bench at tt only
+       and model_blocks at fs only.
+   * - R20
+     - The array is drawn through KLayout's Python module, while the
+       specification asks for Magic.
+     - medium
+     - The array script moves to Magic with the same cells and floorplan.
+     - Not covered yet. The array is still drawn by the KLayout script, and
+       the undrawn column stands in the pending list.
+   * - R21
+     - Once the column takes its layout key, faults that patch only the
+       xschem leaf change nothing that a bench simulates, and the layout
+       fault patches the Python script that the Magic port removes.
+     - high
+     - Each circuit fault patches the layout script and the schematic
+       together, and the narrow input pair aims at the column's own
+       offset row.
+     - Not covered yet. While the column has no layout, the leaf is what
+       every bench simulates, and both circuit faults were caught on it in
+       run L1.
+   * - R22
+     - The first CPU budget added up to 12,800 CPU s against 12,600, had no
+       line for the build, the tests or the column's configuration, and
+       took the planted faults' wall time as their CPU time.
+     - high
+     - The budget is split again from measured CPU seconds with those lines
+       in it. Every run's CPU time is taken from its own folder by make
+       cpu, faults included, and the latch fault aims at the cheapest row
+       that catches it, model_sense_offset_fs on the block-only bench.
+     - CPU table of run L1, by bench, corner and planted fault.
+   * - R23
+     - A setup trial placed by its source offset put the input's and CLK's
+       50 % crossings 0.04 ns further apart than the offset at the pins, so
+       a WE that needs 0.72 ns passed a trial at 0.7 ns.
+     - medium
+     - The trials are placed by the pin-to-pin time of a reference run,
+       measured again in the trial on every pin of the kind, and a trial
+       over 0.7 ns (setup) or 0.5 ns (hold) counts as failed. One reference
+       run a point, and every input of a kind moves together.
+     - input_setup and input_hold rows at every corner and both ends (runs
+       K7 and L1); a trial aimed at 0.72 ns counted as failed on its pin
+       time, and a WE setup at 0.3 ns on its nodes (run K10).
+   * - R24
+     - The array mirrors its odd columns, so a column cell stepped at
+       3.28 um lands its BL on BLB1, and the pattern rows cannot see it.
+     - low
+     - The column row mirrors its odd columns, and the layout rule script
+       counts the columns whose bitlines miss the array's.
+     - Not covered yet, since the column is not drawn.

@@ -270,3 +270,51 @@ of sign-off run A in the README where that run covers them.
     were set. No search judged that cycle, so no figure showed it. RST_N now
     rises 2.5 ns ahead of the first edge, as in the whole-macro decks, and the
     datasheet states that time as the reset recovery minimum (run J9).
+
+4.13 Read path figures late at a loose tolerance
+    The bitline, overshoot and clock-shape testbenches ran at reltol 1e-3
+    with a 0.1 ns step limit. Against the same decks at reltol 1e-4 and a
+    10 ps limit, the split at ss, 1.08 V and 85 C came out 81 ps late,
+    falling CLK to Q 49 ps late and the sense margin 23 ps late, and at ff
+    and -40 C the overshoot read 1.7 mV low and the reset kick 2.6 mV high
+    (run K12). The step limit made no difference at that tolerance; the
+    error came from the integration in the read cycles. The read path deck
+    now runs each long read at reltol 1e-4, from 0.5 ns before its rising
+    edge to the next edge, and the writes and short-clock cycles at 3e-3,
+    which keeps every timed figure within 12 ps (0.6 %) of the reference.
+    The old decks at reltol 1e-4 over their reads give the new figures
+    (run K13), so the split of run I (2.01 ns) reads 1.94 ns today.
+
+4.14 Resume past the stop time
+    A read path deck whose last tight span reached the transient's stop
+    time ran the whole transient a second time from zero at the loose
+    tolerance when it was resumed, giving the loose figures for twice the
+    CPU time. The deck generator now refuses a span that reaches the end of
+    the run.
+
+4.15 Pattern timing against a tight reference
+    Over a ten-access sequence at ss, 1.08 V and -40 C, the pattern deck at
+    reltol 1e-3 crossed its wordlines up to 79 ps, SAE up to 85 ps and Q up
+    to 36 ps later than the same deck at reltol 1e-4 with a 10 ps step
+    limit, before and after its inputs moved to the falling clock edge
+    (run K16). The error comes from the truncation control on the small
+    device charges of the controller's delay chains, not from the step
+    limit. Settings that bring every crossing within about 10 ps cost at
+    least 1.43 times the present run (trap at reltol 1e-4). The pattern
+    rows count errors, and the timing rows are judged by decks at reltol
+    1e-4, so the pattern deck keeps reltol 1e-3, and the accuracy stands
+    open in the pending list.
+
+4.16 Hold trial given the change into its edge
+    The first generator of the input timing trials gave the input change
+    that leads into a hold trial's edge to that edge's hold trial as well,
+    and the first run at ss stopped with "pin ce is at its level of trial 2
+    ahead of its source". Only a setup trial now takes the change into its
+    edge. The same work met the control language's comparison: in let, >
+    redirects the output to a file, so comparisons are written gt.
+
+4.17 Offset search stops cleared by reset
+    The offset searches now stop each step at its decision with ngspice's
+    stop when. Stops set once before the loop never fired in the runs that
+    followed a reset, and delete all, which clears them between steps, also
+    clears the save list. Each step now sets its saves and its two stops after reset.
