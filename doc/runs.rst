@@ -624,7 +624,7 @@ corner and planted fault. signoff writes ``NAME.log.cmd`` before it starts a
 tool and ``NAME.log`` while the tool runs, each on one core, so a run's time is
 the last write of its log less the log's birth. That is its CPU time, or more
 where the machine held more runs than cores. Runs K were made on 2026-12-26
-between 03:40 and 07:35 UTC, with two to eight simulations sharing the 8
+between 03:40 and 08:30 UTC, with two to eight simulations sharing the 8
 cores, and their CPU seconds are user plus system time of one run alone
 unless the text says otherwise.
 
@@ -672,7 +672,14 @@ phase_sense_reset at ff and -40 C, and 2.987 ns for phase_sense_settled at ss
 and 85 C. Against the 10 ps deck no phase time moved by more than 3.0 ps at tt
 and -40 C, 5.2 ps at tt and 85 C (the SAE fall) and 1.2 ps at ff and -40 C. A
 run took 32 to 36 s, and 76 s at ss and -40 C, whose operating point needs
-gmin stepping.
+gmin stepping. The waveforms of the changed deck at ff, 1.32 V and -40 C were
+written and read (run K19): CLK, PRE_B, WL_EN, WEN_COL, SAE, A_R0, A_R1,
+D_R0, D_R1, both predecoder outputs, the stand-in wordline and the data
+clock. No phase output or register moves in the reset cycle, the write
+cycle raises PRE_B, WL_EN, WEN_COL and the data clock and sets D_R0, the
+read cycle raises PRE_B and WL_EN and pulses SAE after the falling edge, and
+the idle cycle raises nothing. The largest excursions are 59 mV above VDD on
+the data clock and 31 mV below VSS on D_R0, at edges.
 
 11.2 Sense offset searches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -697,7 +704,18 @@ from 11.846 to 11.846 mV (sense_offset) and from 11.918 to 11.917 mV
 (sense_offset_q1). The two benches took 2233 CPU s in K0 and 1313 CPU s in K4,
 both with -j 2 on the same loaded machine: 1089 to 713 s for sense and 1323
 to 799 s for sense_q1. The reads at 100 mV that follow the search in the
-sense bench, about 2 s a sample, were left as they were.
+sense bench, about 2 s a sample, were left as they were. In the sense bench
+of run L1 at fs, sample 3 (offset -25.70 mV), three steps and the reads were
+written and read (run K20). At 0.04 mV above the offset both StrongARM
+outputs fall together to about 0.47 V, hold there for about 0.3 ns and then
+split, and the step stops at 2.19 ns with one output at 15 mV, the other
+above 90 % of the supply and Q at 0.98 V; 0.16 mV below the offset it stops
+at 1.94 ns with Q at 0 V, and at 75 mV above at 1.83 ns. The StrongARM
+outputs rise 63 mV above VDD as SAE rises, and the input pair kicks the
+bitlines about 80 mV down behind their 5 kOhm sources. The reads at 100 mV
+give the figures of run K4 (0.574 ns of resolution, 0.21 mV of Q glitch,
+76.5 mV of kickback), and there the StrongARM outputs reach 140 mV above VDD
+and SAE 78 mV above VDD when SAE falls, as before.
 
 11.3 Model bench
 ~~~~~~~~~~~~~~~~
@@ -1376,7 +1394,7 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
      - commit 617b62d
    * - K2
      - ``signoff sim signoff/flebit.toml ctrl_phases -j 2``, all ten points
-     - commit 617b62d with the 100 ps step ceiling
+     - commit c17058b, the 100 ps step ceiling
    * - K3
      - ``signoff sim signoff/flebit.toml model --corner tt -j 1``, and its block decks rerun by ngspice with 50 and 100 ps step ceilings
      - commit 617b62d
@@ -1425,10 +1443,16 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - K18
      - pattern deck at ss, 1.08 V, -40 C cut to 36 cycles, rerun by ngspice with every bitline, wordline, control and input written, plotted and read
      - commit dd47014
+   * - K19
+     - phase deck of run K2 at ff, 1.32 V, -40 C, rerun by ngspice with its saved nodes written, plotted and read
+     - commit c17058b
+   * - K20
+     - sense deck of run L1 at fs, sample 3, rerun by ngspice with three steps and the reads written, plotted and read
+     - commit 0790fad
    * - L1
      - ``.ci/run`` on a clean clone beside a copy of the shared folder with an empty HOME, under ``/usr/bin/time -v``, 8 cores
      - commit 0790fad
 
 Runs E3 to E10 were made on 2026-12-25, and runs J1 to J14 on 2026-12-25 between 18:56 and 22:33 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
-Runs K0 to K18 were made on 2026-12-26 between 03:40 and 07:35 UTC. The corner crossings are recorded with their own runs in the crossings document.
+Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC. The corner crossings are recorded with their own runs in the crossings document.
