@@ -34,7 +34,7 @@ The controller is synthesised from SystemVerilog onto the kit's standard cells a
 
 The table gives every row of the specification and the project's own rows as they stood after run L1, a run of `.ci/run` on a clean clone of commit 0790fad with an empty HOME on 2026-12-26 (exit status 0, `signoff` is the project's sign-off command. It judges what the project builds, and its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in the pending list. `signoff/flebit_array.toml` (kind analog) judges the drawn array alone: the kit's DRC deck, LVS, its extraction, the standby leakage row and two rules measured by the project's own script, the LU.b tie distance and the wide-metal spacings. `signoff/flebit.toml` (kind models) holds every other row and simulates the extracted array in every whole-macro testbench. Both include the locked limits in `signoff/`, which equal the shared lock, and each lists its planted faults.
 
-CI has a budget of 17,000 CPU s for the whole of `.ci/run`, so that it also finishes within its 2-hour limit on a 2-core machine, and a goal of 12,600. `make cpu` prints the CPU seconds of every run of the last sign-off by bench, corner and planted fault, and CI prints it at the end. The table gives run L1's sums by part; the split of the budget and the earlier figures are in "flebit runs and studies", section 11.7.
+CI has a budget of 17,000 CPU s for the whole of `.ci/run` and a goal of 12,600, at which it would also finish within its 2-hour limit on a 2-core machine. `make cpu` prints the CPU seconds of every run of the last sign-off by bench, corner and planted fault, and CI prints it at the end. The table gives run L1's sums by part; the split of the budget and the earlier figures are in "flebit runs and studies", section 11.7.
 
 | Part | Runs | CPU s (run L1) |
 |---|---|---|
@@ -108,7 +108,7 @@ make test
 
 `signoff` is the project's sign-off command. It judges what the project builds, and its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in the pending list. `signoff/flebit_array.toml` (kind analog) judges the drawn array alone: the kit's DRC deck, LVS, its extraction, the standby leakage row and two rules measured by the project's own script, the LU.b tie distance and the wide-metal spacings. `signoff/flebit.toml` (kind models) holds every other row and simulates the extracted array in every whole-macro testbench. Both include the locked limits in `signoff/`, which equal the shared lock, and each lists its planted faults.
 
-CI has a budget of 17,000 CPU s for the whole of `.ci/run`, so that it also finishes within its 2-hour limit on a 2-core machine, and a goal of 12,600. `make cpu` prints the CPU seconds of every run of the last sign-off by bench, corner and planted fault, and CI prints it at the end. The table gives run L1's sums by part; the split of the budget and the earlier figures are in "flebit runs and studies", section 11.7.
+CI has a budget of 17,000 CPU s for the whole of `.ci/run` and a goal of 12,600, at which it would also finish within its 2-hour limit on a 2-core machine. `make cpu` prints the CPU seconds of every run of the last sign-off by bench, corner and planted fault, and CI prints it at the end. The table gives run L1's sums by part; the split of the budget and the earlier figures are in "flebit runs and studies", section 11.7.
 
 | Part | Runs | CPU s (run L1) |
 |---|---|---|
