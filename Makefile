@@ -50,9 +50,11 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/flebit_array.gds build/layout/flebit_array.spice
 
-build/layout/flebit_array.gds: scripts/draw_array.py
+# Magic waits at its prompt after the script unless stdin is closed.
+build/layout/flebit_array.gds: scripts/draw_array.tcl
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) $< $@
+	ARRAY_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    $< < /dev/null > $(@D)/flebit_array.magic.log 2>&1 || { cat $(@D)/flebit_array.magic.log; exit 1; }
 
 # xschem comments out the .subckt and .ends lines of its top cell and ends with
 # .end, so both are undone to make one subcircuit library for LVS.
