@@ -17,7 +17,9 @@ cells and no column multiplexing, so each column has its own precharge, write
 driver and sense amplifier. The controller is built from kit standard cells and
 routed by the kit's stock OpenROAD flow. The cell array and its precharge row
 are drawn, and every figure marked "extracted" was simulated on the array
-netlist extracted from that layout.
+netlist extracted from that layout. The array is drawn in Magic since run S1.
+The figures of run L1 come from the KLayout drawing that it replaced, which has
+the same devices, pitches and ports and the same 707.7 fF of extracted wiring.
 
 Figures are given with the run that made them. Runs are named in section 11,
 and each figure says whether it comes from the transistors (with the array
@@ -400,8 +402,8 @@ fs (model_sense_offset rows, run L1).
 8 Area
 ------
 
-The array is drawn, and the controller is placed and routed by the kit's
-stock OpenROAD flow (run F2). Their sizes are given below. The decoder, write
+The array is drawn in Magic (run S1), and the controller is placed and routed
+by the kit's stock OpenROAD flow (run F2). Their sizes are given below. The decoder, write
 drivers and sense amplifiers have schematics but no layout yet, so the macro's
 total area is not given.
 
@@ -487,13 +489,14 @@ named under each.
 
 .. figure:: flebit_array.png
 
-   Drawn array, 53.1 x 29.4 um.
+   Drawn array, 53.1 x 29.4 um, layout of run S1.
 
 11 Runs
 -------
 
 Each figure above names one of the runs below. Runs H and L1 are runs of
-``.ci/run`` on a clean clone with an empty HOME. The other runs are ``signoff
+``.ci/run`` on a clean clone with an empty HOME, and run S1 is a run of
+``signoff run`` on the array's configuration. The other runs are ``signoff
 sim`` runs of one bench or target, made on 2026-12-25 and 2026-12-26 and
 listed in "flebit runs and studies", section 12, where each names its
 commit.
@@ -511,6 +514,9 @@ commit.
    * - L1
      - ``.ci/run`` on a clean clone, empty HOME
      - commit 0790fad, routed controller, extracted array
+   * - S1
+     - ``signoff run signoff/flebit_array.toml``
+     - commit 2c3e556, array drawn in Magic
    * - K5
      - ``signoff sim signoff/flebit.toml model model_blocks``
      - commit 7d4b930

@@ -299,8 +299,10 @@ named in the runs and studies document, section 12.
        specification asks for Magic.
      - medium
      - The array script moves to Magic with the same cells and floorplan.
-     - Not covered yet. The array is still drawn by the KLayout script, and
-       the undrawn column stands in the pending list.
+     - Run S1: the array's configuration on the Magic layout of
+       scripts/draw_array.tcl, with zero DRC errors, an LVS match, the
+       figures of the KLayout layout and the planted tie fault caught. The
+       undrawn column stands in the pending list.
    * - R21
      - Once the column takes its layout key, faults that patch only the
        xschem leaf change nothing that a bench simulates, and the layout

@@ -318,3 +318,14 @@ of sign-off run A in the README where that run covers them.
     stop when. Stops set once before the loop never fired in the runs that
     followed a reset, and delete all, which clears them between steps, also
     clears the save list. Each step now sets its saves and its two stops after reset.
+
+5 Layout
+--------
+
+5.1 End ties below the pSD area
+    The first Magic drawing of the array failed the kit's pSD.k (0.25 um2)
+    at four places, the half substrate ties at both ends of both tap rows.
+    Magic writes pSD 0.03 um around a tie's diffusion, which gave those half
+    ties 0.23 um2, where the KLayout drawing had drawn pSD 0.13 um below the
+    tie. The tie diffusion now reaches 0.10 um lower, which gives the ties
+    exactly the pSD of the KLayout drawing and passes DRC (run S1).

@@ -372,7 +372,7 @@ The two offset rows judge sigma alone. The 300-sample runs of every other corner
 7 Layout
 --------
 
-The array is drawn by ``scripts/draw_array.py`` (KLayout's Python module) and written to ``build/layout/flebit_array.gds`` by ``make layout``. The bitcell's right half is its left half turned by 180 degrees, so both halves match. Columns are mirrored in x and rows in y, sharing the bitline, supply and wordline contacts with their neighbours. A tap row with substrate and well ties runs below row 0 and above row 15, and the precharge and equalize row sits at the top. Bitlines and supplies run vertically on Metal3 and the wordlines horizontally on Metal2, and every port is labelled on its metal in the top cell. ``make views`` writes the two pictures below.
+The array is drawn in Magic by ``scripts/draw_array.tcl``, which ``make layout`` runs in batch Magic with the kit's start-up file and which writes ``build/layout/flebit_array.gds``. The bitcell, the tap cell and the precharge cell are each drawn once in Magic's own layer types, and the top cell tiles them. The bitcell's right half is its left half turned by 180 degrees, so both halves match. Columns are mirrored in x and rows in y, sharing the bitline, supply and wordline contacts with their neighbours. A tap row with substrate and well ties runs below row 0 and above row 15, and the precharge and equalize row sits at the top. Bitlines and supplies run vertically on Metal3 and the wordlines horizontally on Metal2, and every port is labelled on its metal in the top cell. ``make views`` writes the two pictures below from the layout of run S1.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,36 @@ The array is drawn by ``scripts/draw_array.py`` (KLayout's Python module) and wr
 
 ![One bitcell](doc/flebit_bitcell.png)
 
-``signoff/flebit_array.toml`` judges the drawn array alone: the kit's DRC deck, an LVS match against the schematic of the half cell, precharge cell, bitcell and array, the standby leakage row on the extracted netlist, and two rules measured by the project's own script (``scripts/layout_rules.py``): the largest distance from any N+ area outside a well to a substrate tie (LU.b) and the wide-metal spacings, which the kit's deck checks only in part. ``signoff/flebit.toml`` simulates the extracted array in every whole-macro testbench. In run C, as in run B, the array had zero DRC errors, matched in LVS, carried 707.7 fF of extracted wiring (the sum of the extracted capacitors in the run's netlist), and met its rows with 0.414 uA of standby leakage, 12.5 um to the farthest substrate tie and no wide-metal spacing violation (SIGNOFF PASS).
+Until run S1 the same cells were drawn as rectangles on the kit's GDS layers through KLayout's Python module, and that layout is the reference of the Magic one. The cell pitch, the floorplan, every device size and every port position are unchanged. Magic's layers forced three changes. Magic writes pSD itself, 0.18 um around p+ diffusion and 0.30 um around PMOS gates, so the pSD of the bitcell and of the precharge row follows the PMOS devices instead of a drawn rectangle. The same output puts pSD only 0.03 um around a substrate tie, so the tie diffusion now reaches 0.10 um lower than before (0.40 um instead of 0.30 um), which keeps the half ties at the ends of each tap row above pSD.k's 0.25 um2 (design failure 5.1). Via1 and Via2 are drawn as 0.20 um squares, because Magic places the kit's 0.19 um cut 0.005 um inside the drawn via. Every other edge of the KLayout drawing already lay on Magic's 0.005 um grid. The flattened Magic layout differs from the reference only on Activ (the longer ties) and pSD, and its 51 pins and labels are the same.
+
+``signoff/flebit_array.toml`` judges the drawn array alone: the kit's DRC deck, an LVS match against the schematic of the half cell, precharge cell, bitcell and array, the standby leakage row on the extracted netlist, and two rules measured by the project's own script (``scripts/layout_rules.py``): the largest distance from any N+ area outside a well to a substrate tie (LU.b) and the wide-metal spacings, which the kit's deck checks only in part. ``signoff/flebit.toml`` simulates the extracted array in every whole-macro testbench. The extracted wiring is the sum of the extracted capacitors in the run's netlist. The table compares the KLayout layout, signed off once more as run S0 on the commit before the move to Magic, with the Magic layout (run S1). Run S0 gave the figures of runs C and L1. Both runs ended in SIGNOFF PASS, and in both the planted fault that drops the substrate-tie contacts was caught by LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - KLayout layout (run S0)
+     - Magic layout (run S1)
+   * - DRC errors in the kit's deck
+     - 0
+     - 0
+   * - LVS
+     - match, 1584 devices and 51 ports
+     - match, 1584 devices and 51 ports
+   * - extracted wiring
+     - 707.7 fF
+     - 707.7 fF
+   * - array_standby_leakage at ff, 1.32 V, 85 C
+     - 0.414 uA
+     - 0.414 uA
+   * - latchup_tie_distance (LU.b)
+     - 12.5 um
+     - 12.5 um
+   * - wide_metal_spacing
+     - 0 places
+     - 0 places
+
+On the Magic layout the leakage bench of ``signoff/flebit.toml`` gave 0.4136 uA at ff, 1.32 V and 85 C (run S2), and the bitline bench at tt gave 1.247 ns for bitline_split_typical (run S3), the figures of run L1. The bench met every other row at tt.
 
 8 Routed controller
 -------------------
@@ -1452,7 +1481,19 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - L1
      - ``.ci/run`` on a clean clone beside a copy of the shared folder with an empty HOME, under ``/usr/bin/time -v``, 8 cores
      - commit 0790fad
+   * - S0
+     - ``signoff run signoff/flebit_array.toml``
+     - commit 424ca43, array drawn through KLayout's Python module
+   * - S1
+     - ``signoff run signoff/flebit_array.toml``
+     - commit 2c3e556, array drawn in Magic
+   * - S2
+     - ``signoff sim signoff/flebit.toml leakage --corner ff -j 1``
+     - as S1
+   * - S3
+     - ``signoff sim signoff/flebit.toml bitline --corner tt -j 1``
+     - as S1
 
 Runs E3 to E10 were made on 2026-12-25, and runs J1 to J14 on 2026-12-25 between 18:56 and 22:33 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
-Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC. The corner crossings are recorded with their own runs in the crossings document.
+Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC, and runs S0 to S3 on 2026-12-26 between 09:40 and 10:20 UTC. The corner crossings are recorded with their own runs in the crossings document.

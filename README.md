@@ -28,28 +28,11 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
                                         Q[15:0]
 ```
 
-The controller is synthesised from SystemVerilog onto the kit's standard cells and routed by the kit's stock OpenROAD flow. The array and its precharge row are drawn, and the whole-macro testbenches simulate the array extracted from that layout with the routed controller and its extracted wire loads. The decoder, write drivers and sense amplifiers are simulated as schematics.
+The controller is synthesised from SystemVerilog onto the kit's standard cells and routed by the kit's stock OpenROAD flow. The array and its precharge row are drawn in Magic, and the whole-macro testbenches simulate the array extracted from that layout with the routed controller and its extracted wire loads. The decoder, write drivers and sense amplifiers are simulated as schematics.
 
 ## 2 Results
 
-The table gives every row of the specification and the project's own rows as they stood after run L1, a run of `.ci/run` on a clean clone of commit 0790fad with an empty HOME on 2026-12-26 (exit status 0, `signoff` is the project's sign-off command. It judges what the project builds, and its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in the pending list. `signoff/flebit_array.toml` (kind analog) judges the drawn array alone: the kit's DRC deck, LVS, its extraction, the standby leakage row and two rules measured by the project's own script, the LU.b tie distance and the wide-metal spacings. `signoff/flebit.toml` (kind models) holds every other row and simulates the extracted array in every whole-macro testbench. Both include the locked limits in `signoff/`, which equal the shared lock, and each lists its planted faults.
-
-CI has a budget of 17,000 CPU s for the whole of `.ci/run` and a goal of 12,600, at which it would also finish within its 2-hour limit on a 2-core machine. `make cpu` prints the CPU seconds of every run of the last sign-off by bench, corner and planted fault, and CI prints it at the end. The table gives run L1's sums by part; the split of the budget and the earlier figures are in "flebit runs and studies", section 11.7.
-
-| Part | Runs | CPU s (run L1) |
-|---|---|---|
-| pattern, five corners and 0.9 V | 6 | 6,215 |
-| read path testbench and energy testbench | 12 | 3,199 |
-| input setup and hold trials | 10 | 1,599 |
-| sense offset searches, both histories | 300 samples | 1,523 |
-| cell margins, write driver and leakage | 721 | 1,147 |
-| phase testbench | 10 | 464 |
-| model bench at tt and block bench at fs | 2 | 346 |
-| logic, reset, flow and the array's configuration | 14 | 52 |
-| planted faults | 4 | 806 |
-| whole of `.ci/run` by `/usr/bin/time` (user plus system) | | 14,584 |
-
-Run L1 took 37.4 minutes of wall time on 8 cores, of which the rows of `signoff/flebit.toml` took 30 minutes and its planted faults 5. The pattern runs take about 18 minutes each, and the one at 0.9 V starts 10 minutes after the other five in signoff's run order. Each bench's run limit is 1.5 times its slowest run in L1, rounded up to a whole minute. The aim of 30 minutes and the goal of 12,600 CPU s are not met, and ci_wall_time stands in the pending list with these figures. PASS on `signoff/flebit_array.toml` and `signoff/flebit.toml`, 37.4 minutes of wall time and 14,584 CPU s on 8 cores). "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the extracted array and the routed controller with its extracted wire loads, with the other blocks as schematics ("extracted array"). The cell, sense and write-driver rows simulate schematics, the phase rows the routed controller with estimated loads for the blocks it drives, and the input rows the routed controller with the schematics of the blocks that load it. Where a row is split into an ss row at the split row's 1.08 V and a row at the other corners, the worse of the two is given.
+The table gives every row of the specification and the project's own rows as they stood after run L1, a run of `.ci/run` on a clean clone of commit 0790fad with an empty HOME on 2026-12-26 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and `signoff/flebit.toml`, 37.4 minutes of wall time and 14,584 CPU s on 8 cores). "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the extracted array and the routed controller with its extracted wire loads, with the other blocks as schematics ("extracted array"). The cell, sense and write-driver rows simulate schematics, the phase rows the routed controller with estimated loads for the blocks it drives, and the input rows the routed controller with the schematics of the blocks that load it. Where a row is split into an ss row at the split row's 1.08 V and a row at the other corners, the worse of the two is given.
 
 | Row | Limit | Worst | Where | Status (run L1) |
 |---|---|---|---|---|
@@ -91,7 +74,7 @@ Run L1 took 37.4 minutes of wall time on 8 cores, of which the rows of `signoff/
 | latchup_tie_distance (own, array configuration), LU.b | at most 20 um | 12.5 um | drawn array | met |
 | wide_metal_spacing (own, array configuration) | 0 places | 0 | drawn array | met |
 
-signoff reports the whole-macro rows as "met on the schematic" because the decoder, write drivers and sense amplifiers have no layout. The split and clock to Q are about 3 % shorter than in run I (2.01 and 1.233 ns there) and the sense margin 8 ps smaller (0.288 ns), because the read path testbench now integrates each long read at reltol 1e-4. At run I's tolerance every timed figure of that testbench came out 3 to 4 % late against a tight reference (design failure 4.13). The four planted faults, each a patch applied to a copy, were caught in run L1: the dropped substrate-tie contacts by LVS on the array, the narrowed sense input pair by sense_offset (20.4 to 23.0 mV of sigma), the sense latch NMOS left at 0.13 um by model_sense_offset_fs (-92.7 mV at fs) and the data register without its reset by logic_reset (16 outputs unknown). The items still open are listed in `signoff/pending`, which CI prints: the read energy aim of about 1.6 pJ, the CI time aims below, the pattern testbench's timing against a tight reference, and the column periphery, which is not drawn yet.
+signoff reports the whole-macro rows as "met on the schematic" because the decoder, write drivers and sense amplifiers have no layout. The split and clock to Q are about 3 % shorter than in run I (2.01 and 1.233 ns there) and the sense margin 8 ps smaller (0.288 ns), because the read path testbench now integrates each long read at reltol 1e-4. At run I's tolerance every timed figure of that testbench came out 3 to 4 % late against a tight reference (design failure 4.13). The four planted faults, each a patch applied to a copy, were caught in run L1: the dropped substrate-tie contacts by LVS on the array, the narrowed sense input pair by sense_offset (20.4 to 23.0 mV of sigma), the sense latch NMOS left at 0.13 um by model_sense_offset_fs (-92.7 mV at fs) and the data register without its reset by logic_reset (16 outputs unknown). The items still open are listed in `signoff/pending`, which CI prints: the read energy aim of about 1.6 pJ, the CI time aims below, the pattern testbench's timing against a tight reference, and the column periphery, which is not drawn yet. Since run L1 the array has been drawn in Magic instead of KLayout's Python module, with the same cells, pitches and ports, and its configuration gave the array's figures above again on the new layout (run S1, "flebit runs and studies", section 7).
 
 ## 3 Set-up
 
@@ -150,7 +133,7 @@ The table lists where each part lives.
 | spice/ | SPICE above the leaves: bitcell, array (written by scripts/make_array.py), decoder, top level (written by flebit/top.py) |
 | rtl/, synth/ | controller SystemVerilog and its Yosys script; rtl/model/ holds the real-number model and its typical parameter files (generated by `make model-typical`) |
 | flow/flebit_ctrl/ | settings, constraints and Tcl hooks of the controller's stock OpenROAD flow |
-| scripts/ | array netlist writer, controller netlist writer with the kit's pin order, array layout script, layout pictures, own layout rule script, datasheet plots, configurations of the runs outside CI |
+| scripts/ | array netlist writer, controller netlist writer with the kit's pin order, array layout script for Magic, layout pictures, own layout rule script, datasheet plots, configurations of the runs outside CI |
 | flebit/ | Python package: top level and whole-macro deck generators, flow script and routed netlist writer, model bench, reset test, input timing trials and search, the two sense offset decks, butterfly and write-margin extraction, error count, CPU table |
 | benches/ | ngspice testbenches, most generated by the flebit package, and the SystemVerilog testbenches of the model and the reset test |
 | signoff/ | sign-off configurations of the macro and of the drawn array, locked limits and the pending list |
