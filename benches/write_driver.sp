@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include ../spice/flebit_bitcell.spice
+.include ../spice/flebit_column.spice
 
 * ------------------------------------------------------------------------------
 * Supply and control
@@ -24,10 +25,12 @@ Rdata data_source data 1k
 * Column
 * ------------------------------------------------------------------------------
 * The other 15 cells of the column are held by their wire and junction load only.
+* SAE and RST_N stay low, so the sense amplifier is idle and reset and adds its
+* input gates to the bitlines.
 Xrow   sel sel wl vdd 0 flebit_row_driver
 Xcell  bl blb wl vdd 0 flebit_bitcell
 Xpre   bl blb pre_b vdd flebit_precharge
-Xwrite bl blb data wen vdd 0 flebit_write_driver
+Xcol   bl blb data wen 0 0 q vdd vdd 0 flebit_column
 Xwbl   bl  0 cparasitic c=10f
 Xwblb  blb 0 cparasitic c=10f
 Xwwl   wl  0 cparasitic c=7.2f

@@ -14,10 +14,12 @@ cycle. The rising edge of CLK registers the inputs, releases precharge and
 opens the selected wordline, and the falling edge fires the sense amplifiers,
 so Q is valid a short time after the falling edge. The array has 16 rows of 6T
 cells and no column multiplexing, so each column has its own precharge, write
-driver and sense amplifier. The controller is built from kit standard cells and
-routed by the kit's stock OpenROAD flow. The cell array and its precharge row
-are drawn, and every figure marked "extracted" was simulated on the array
-netlist extracted from that layout.
+driver and sense amplifier. The write driver and sense amplifier of a column
+are one block (flebit_column), with a supply pin for each of the two. The
+controller is built from kit standard cells and routed by the kit's stock
+OpenROAD flow. The cell array and its precharge row are drawn, and every
+figure marked "extracted" was simulated on the array netlist extracted from
+that layout.
 
 Figures are given with the run that made them. Runs are named in section 11,
 and each figure says whether it comes from the transistors (with the array
@@ -332,7 +334,8 @@ inverse of the word last read.
 Standby leakage of the array and precharge row is worst at ff, 1.32 V and
 85 C, where it is 0.414 uA against a limit of 1 uA (standby_leakage
 row, extracted array, run H). The read energy splits between the blocks as
-follows (run H).
+follows (run H). The write driver and sense amplifier rows are the two supply
+pins of the columns.
 
 .. list-table::
    :header-rows: 1
@@ -401,9 +404,9 @@ fs (model_sense_offset rows, run L1).
 ------
 
 The array is drawn, and the controller is placed and routed by the kit's
-stock OpenROAD flow (run F2). Their sizes are given below. The decoder, write
-drivers and sense amplifiers have schematics but no layout yet, so the macro's
-total area is not given.
+stock OpenROAD flow (run F2). Their sizes are given below. The decoder and the
+column (write driver and sense amplifier) have schematics but no layout yet, so
+the macro's total area is not given.
 
 .. list-table::
    :header-rows: 1

@@ -227,11 +227,11 @@ Runs named D are single-bench ``signoff sim`` runs listed in the README.
        the whole-macro decks' xdut.xarray.xr0c0.q probes and .ic lines would
        point at missing nets.
      - high
-     - The whole-macro decks instantiate the controller, decoder, array,
-       write drivers and sense amplifiers at deck level from the generator
-       that also writes the top-level netlist, so every probe starts with
-       xarray. Tried first with the overshoot bench at ss (run D1), whose
-       .ic lines were renamed to xarray.xr0c0_q.
+     - The whole-macro decks instantiate the controller, decoder, array and
+       the 16 columns (write driver and sense amplifier) at deck level from
+       the generator that also writes the top-level netlist, so every probe
+       starts with xarray or xcol. Tried first with the overshoot bench at ss
+       (run D1), whose .ic lines were renamed to xarray.xr0c0_q.
      - function, bitline_split, bitline_overshoot and read_energy rows on the
        extracted array, whose state checks read every cell.
    * - R16

@@ -223,7 +223,8 @@ def output_lines(accesses, cycles):
     output = [
         f"meas tran q_at{{$cc}} when v(q{{$cc}})=$&half cross=1 td={fall:g}n",
         *stimulus.keep_largest("q_last", "q_at{$cc}"),
-        "let latch_split = abs(v(xsense{$cc}.set_n) - v(xsense{$cc}.clear_n))",
+        f"let latch_split = abs({stimulus.column_node('{$cc}', 'xsense', 'set_n')} - "
+        f"{stimulus.column_node('{$cc}', 'xsense', 'clear_n')})",
         f"meas tran decided{{$cc}} when latch_split=$&half rise=1 td={fall:g}n",
         *stimulus.keep_largest("decided_last", "decided{$cc}"),
     ]
@@ -315,8 +316,13 @@ def control(accesses, cycles):
 def saves():
     nodes = ["v(clk)", "v(vdd)", "v(pre_b)", f"v(wl{ROW})"]
     nodes += [f"v({line}{column})" for column in range(BITS) for line in ("bl", "blb")]
-    nodes += [f"v(q{column})" for column in range(BITS)]
-    return nodes + [f"v(xsense{column}.{node})" for column in range(BITS) for node in ("set_n", "clear_n")]
+    return nodes + [f"v(q{column})" for column in range(BITS)]
+
+
+def latch_saves():
+    """Control lines, ahead of the run, that save both latch outputs of every sense amplifier."""
+    nodes = " ".join(stimulus.column_node("{$cc}", "xsense", node) for node in ("set_n", "clear_n"))
+    return "\n".join(stimulus.column_form() + stimulus.column_loop([f"save {nodes}"]))
 
 
 def deck_text():
@@ -327,7 +333,7 @@ def deck_text():
                          "bitline.sp  split, excursions, clock to Q and short clock",
                          accesses, control(accesses, cycles), saves(), initial=initial,
                          stop_at_ns=stop_ns(accesses, cycles), waves=waves(accesses, cycles), run=False,
-                         reltol=LOOSE_RELTOL)
+                         reltol=LOOSE_RELTOL, setup=latch_saves())
 
 
 def main(argv=None):

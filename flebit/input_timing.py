@@ -13,11 +13,12 @@ source, from which the trial run places every trial by the time between the
 
 Every input is captured inside the routed controller, and every judged node is
 a controller output, so the deck simulates the controller with the blocks that
-load its outputs as in the macro: the decoder, the write drivers, the sense
-amplifiers and the array's precharge row. The 256 cells and the array's wire
-capacitors are left out, because no judged node depends on them. The bitlines
-and wordlines carry lumped capacitors, and the sense amplifiers read a fixed
-split from ideal sources, so that each read decides at once.
+load its outputs as in the macro: the decoder, the 16 columns of write driver
+and sense amplifier, and the array's precharge row. The 256 cells and the
+array's wire capacitors are left out, because no judged node depends on them.
+The precharge row's bitlines and the wordlines carry lumped capacitors. The
+columns sit on a fixed split from ideal sources, so that each read decides at
+once, and their write drivers pull against those sources in a write.
 """
 
 import dataclasses
@@ -77,17 +78,18 @@ MAX_STEP_NS = 0.5
 # ------------------------------------------------------------------------------
 
 # The array's own netlists are not included (see the module docstring).
-NETLISTS = ["../spice/flebit_decoder.spice", "../build/flow/flebit_ctrl_routed.spice"]
+NETLISTS = ["../spice/flebit_decoder.spice", "../spice/flebit_column.spice",
+            "../build/flow/flebit_ctrl_routed.spice"]
 
 # Column capacitance, fF: the model bench measured 16.9 to 17.2 fF on the
-# extracted array at tt in run H. It loads the precharge row and the write drivers.
+# extracted array at tt in run H. It loads the precharge row.
 BITLINE_FF = 17.0
 
 # Wordline capacitance, fF: an estimate of 32 access gates and the wire across
 # 16 cells. It loads only the row drivers, whose outputs no trial judges.
 WORDLINE_FF = 10.0
 
-# Split that the sense amplifiers read on every read, V
+# Split on the columns' bitline ports, V
 SENSE_SPLIT_V = 0.1
 
 # ------------------------------------------------------------------------------
@@ -681,7 +683,7 @@ def array_lines():
 
 def block_lines():
     """The macro's blocks as in stimulus.macro_lines(), with the array replaced by
-    array_lines() and the sense amplifiers on the fixed split."""
+    array_lines() and the columns on the fixed split."""
     macro = stimulus.macro_lines()
     supplies, body = macro[:len(top.BLOCKS)], macro[len(top.BLOCKS):]
     if not all(line.startswith("Vvdd_") for line in supplies):
@@ -692,14 +694,14 @@ def block_lines():
         if line.startswith("xarray "):
             lines += array_lines()
             replaced.add("array")
-        elif line.startswith("xsense"):
+        elif line.startswith(stimulus.COLUMN_INSTANCE):
             name, _bl, _blb, rest = line.split(" ", 3)
             lines.append(f"{name} sense_bl sense_blb {rest}")
-            replaced.add("sense")
+            replaced.add("column")
         else:
             lines.append(line)
-    if replaced != {"array", "sense"}:
-        raise RuntimeError("input_timing: the macro's top level has no array or no sense amplifier to replace")
+    if replaced != {"array", "column"}:
+        raise RuntimeError("input_timing: the macro's top level has no array or no column to replace")
     return lines
 
 

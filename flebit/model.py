@@ -64,8 +64,8 @@ OFFSET_RANGE_V = 0.3
 RULE = top.RULE
 BANNER = top.BANNER
 
-# signoff supplies the array, extracted where it is drawn, and its cells
-SUPPLIED_NETLISTS = ("flebit_array.spice", "flebit_bitcell.spice")
+# signoff supplies the array and the column, extracted where they are drawn, and their cells
+SUPPLIED_NETLISTS = ("flebit_array.spice", "flebit_column.spice", "flebit_bitcell.spice")
 
 
 class BenchError(Exception):
@@ -96,6 +96,56 @@ def corner():
         "name": os.environ["SIGNOFF_CORNER"],
         "pdk": Path(pdk),
     }
+
+
+def netlist_lines(path, seen=None):
+    """The lines of a netlist and of the files it includes, continuation lines joined."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read the netlist ({error.strerror})") from None
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+            continue
+        words = stripped.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            lines += netlist_lines(path.parent / words[1].strip("'\""), seen)
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def column_separator(netlist):
+    """'.' where the netlist holds the column as a schematic, '_' where it holds it extracted.
+
+    A command bench gets no renaming of probes, so the form of the sense
+    amplifier's nodes inside flebit_column is read from the netlist itself.
+    """
+    body, inside = [], False
+    for line in netlist_lines(netlist):
+        words = line.lower().split()
+        if words[:2] == [".subckt", "flebit_column"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words:
+            body.append(words)
+    if not body:
+        raise BenchError(f"{netlist}: no .subckt flebit_column")
+    if any(words[0] == "xsense" and words[-1] == "flebit_sense_amp" for words in body):
+        return "."
+    if {"xsense_state", "xsense_state_n"} <= {word for words in body for word in words}:
+        return "_"
+    raise BenchError(f"{netlist}: flebit_column holds neither an instance xsense of flebit_sense_amp "
+                     "nor the extracted nodes xsense_state and xsense_state_n")
 
 
 def includes(where, *extra):
@@ -188,8 +238,9 @@ def check_states(where, name):
 # ------------------------------------------------------------------------------
 # Bitline and wordline capacitance
 # ------------------------------------------------------------------------------
-# A constant current discharges column 0 of the extracted array, with its sense
-# amplifier and write driver attached, and then charges wordline 15.
+# A constant current discharges column 0 of the extracted array, with its
+# column of write driver and sense amplifier attached, and then charges
+# wordline 15.
 
 def column_deck(where):
     vdd = where["vdd"]
@@ -200,9 +251,8 @@ def column_deck(where):
                               "Vpre pre_source 0 {vdd}",
                               "Rpre pre_source pre_b 1k",
                               top.wrap(f"Xarray {bitlines} {wordlines} pre_b vdd 0 flebit_array"),
-                              "Xsense bl0 blb0 0 vdd q0 vdd 0 flebit_sense_amp",
-                              f"Cq q0 0 {Q_LOAD_FF:g}f",
-                              "Xwrite bl0 blb0 0 0 vdd 0 flebit_write_driver"]
+                              "Xcol0 bl0 blb0 0 0 0 vdd q0 vdd vdd 0 flebit_column",
+                              f"Cq q0 0 {Q_LOAD_FF:g}f"]
     body += [f"Rwl{row} wl{row} 0 1k" for row in range(WORDS - 1)]
     body += [f"Rwl{WORDS - 1} wl{WORDS - 1} 0 100meg",
              f"Ibl bl0 0 pulse(0 {DISCHARGE_A:g} 1n 20p 20p 5n 100n)",
@@ -244,7 +294,7 @@ def column_parameters(where):
 # Bitlines are swept slowly against an open cell and an enabled driver. The
 # read current is taken on the side whose node holds 0, the trip point on the
 # side whose node holds 1, and the driver's low level against a cell that it
-# writes.
+# writes. Each driver is a column's, with its sense amplifier held in reset.
 
 SWEEP_START_NS = 2.0
 SWEEP_NS = 100.0
@@ -274,7 +324,7 @@ def cell_deck(where):
         "Vbl_bar bl_bar 0 {vdd}",
         f"Vblb_bar blb_bar 0 {sweep}",
         "", RULE, "* Write driver current", RULE,
-        "Xdriver bl_drive blb_drive 0 vdd vdd 0 flebit_write_driver",
+        "Xdriver bl_drive blb_drive 0 vdd 0 vdd q_drive vdd vdd 0 flebit_column",
         f"Vbl_drive bl_drive 0 {sweep}",
         "Vblb_drive blb_drive 0 {vdd}",
         "", RULE, "* Driver low level against a cell holding 1", RULE,
@@ -282,7 +332,7 @@ def cell_deck(where):
         "Xprecharge bl_write blb_write vdd vdd flebit_precharge",
         "Vwen wen_source 0 pwl(0 0 1n 0 1.08n {vdd})",
         "Rwen wen_source wen 1k",
-        "Xwrite bl_write blb_write 0 wen vdd 0 flebit_write_driver",
+        "Xwrite bl_write blb_write 0 wen 0 vdd q_write vdd vdd 0 flebit_column",
         ".ic v(xread.q)=0 v(xread.qb)={vdd} v(xtrip.q)={vdd} v(xtrip.qb)=0",
         ".ic v(xtrip_bar.q)=0 v(xtrip_bar.qb)={vdd} v(xwritten.q)={vdd} v(xwritten.qb)=0",
         ".ic v(bl_write)={vdd} v(blb_write)={vdd}",
@@ -334,6 +384,7 @@ def cell_parameters(where):
 # ------------------------------------------------------------------------------
 # Column 0's amplifier reads from its bitline load through the source
 # impedance of the sense testbench, and 15 more hang on the same SAE buffer.
+# Every write driver is held off.
 # As in a read, one input stays at VDD and the other is lowered. The offset is
 # found first, and the resolution table is then taken at overdrives beyond it,
 # each run reading Q = 1 and then Q = 0.
@@ -350,6 +401,7 @@ def input_levels(vdd, difference):
 
 def sense_body(where, bitline_c):
     load = sum(bitline_c) / len(bitline_c)
+    state = f"xcol0.xsense{column_separator(where['netlist'])}state"
     body = includes(where, where["pdk"] / STDCELL_SPICE) + [
         ".param bl_one = {vdd}",
         ".param blb_one = {vdd}",
@@ -369,16 +421,16 @@ def sense_body(where, bitline_c):
         f"Rblb blb_source blb {SENSE_SOURCE_OHMS}",
         f"Cbl bl 0 {load:.4g}",
         f"Cblb blb 0 {load:.4g}",
-        "Xsense0 bl blb sae rst_n q0 vdd 0 flebit_sense_amp",
+        "Xcol0 bl blb 0 0 sae rst_n q0 vdd vdd 0 flebit_column",
         f"Cq0 q0 0 {Q_LOAD_FF:g}f",
         "", RULE, "* Other columns on SAE", RULE,
         "Vhigh high 0 {vdd}",
         "Vlow low 0 {vdd - 0.3}",
     ]
     for column in range(1, BITS):
-        body += [f"Xsense{column} high low sae rst_n q{column} vdd 0 flebit_sense_amp",
+        body += [f"Xcol{column} high low 0 0 sae rst_n q{column} vdd vdd 0 flebit_column",
                  f"Cq{column} q{column} 0 {Q_LOAD_FF:g}f"]
-    body += [".ic v(xsense0.state)=0 v(xsense0.state_n)={vdd} v(q0)=0",
+    body += [f".ic v({state})=0 v({state}_n)={{vdd}} v(q0)=0",
              ".options method=gear reltol=1e-4",
              ".save v(sae) v(q0) v(bl) v(blb)",
              f".tran 5p 10n 0 {STEP_CEILING}"]
@@ -465,9 +517,11 @@ def sense_parameters(where, bitline_c):
 # ------------------------------------------------------------------------------
 # Controller and decoder
 # ------------------------------------------------------------------------------
-# The controller drives the real decoder, precharge row, write drivers and
-# sense amplifiers. Bitlines and wordlines carry the loads measured above, and
-# the amplifiers read fixed inputs, since only their SAE load counts here.
+# The controller drives the real decoder, precharge row and columns.
+# Bitlines and wordlines carry the loads measured above. Each column stands
+# twice: its write driver drives the precharge row's bitlines, and its sense
+# amplifier reads fixed inputs, since only its SAE load counts here. The idle
+# half of each copy is held by fixed levels and loads no controller output.
 
 CONTROL_ACCESSES = [Access("write", READ_ROW, 0x5555), Access("read", READ_ROW), Access("idle")]
 
@@ -522,10 +576,11 @@ def control_deck(where, bitline_c, wordline_c):
     body += ["", RULE, "* Columns", RULE, "Vhigh high 0 {vdd}", "Vlow low 0 {vdd - 0.3}"]
     for column in range(BITS):
         body += [f"Xpre{column} bl{column} blb{column} pre_b vdd flebit_precharge",
-                 f"Xwrite{column} bl{column} blb{column} d_r{column} wen_col vdd 0 flebit_write_driver",
+                 f"Xwrite{column} bl{column} blb{column} d_r{column} wen_col 0 vdd idle{column} vdd vdd 0 "
+                 "flebit_column",
                  f"Cbl{column} bl{column} 0 {load:.4g}",
                  f"Cblb{column} blb{column} 0 {load:.4g}",
-                 f"Xsense{column} high low sae rst_n q{column} vdd 0 flebit_sense_amp",
+                 f"Xsense{column} high low 0 0 sae rst_n q{column} vdd vdd 0 flebit_column",
                  f"Cq{column} q{column} 0 {Q_LOAD_FF:g}f"]
     stop = stimulus.stop_ns(CONTROL_ACCESSES)
     body += [".options method=gear reltol=1e-4",

@@ -31,6 +31,7 @@ wrap = top.wrap
 NETLISTS = [
     "../spice/flebit_decoder.spice",
     "../spice/flebit_array.spice",
+    "../spice/flebit_column.spice",
     "../spice/flebit_bitcell.spice",
     "../build/flow/flebit_ctrl_routed.spice",
 ]
@@ -245,26 +246,35 @@ def keep_largest(largest, value):
     return [f"let candidate = {value}", f"if candidate > {largest}", f"  let {largest} = candidate", "end"]
 
 
-def cell_form(prefix):
-    """Control lines that set cell_sep to the separator of the cell nodes, or stop the run."""
+def probe_form(name, base_name, base, inner, node, block):
+    """Control lines that set {name}_sep to the separator of base.inner.node, or stop the run.
+
+    The probe is dotted on a schematic and flat ("_") where signoff simulates
+    the extracted block whose instance is base.
+    """
     return [
-        "* signoff renames this literal probe where the array is extracted, but never a name built",
+        f"* signoff renames this literal probe where the {block} is extracted, but never a name built",
         "* at run time. The names compared with it are built from a variable to stay as written.",
-        f'set cell_probe = "{prefix}.xr0c0.q"',
-        f'set cell_array = "{prefix}"',
-        'strcmp cell_dotted "$cell_probe" "{$cell_array}.xr0c0.q"',
-        'strcmp cell_flat "$cell_probe" "{$cell_array}.xr0c0_q"',
-        "if $cell_dotted = 0",
-        '  set cell_sep = "."',
+        f'set {name}_probe = "{base}.{inner}.{node}"',
+        f'set {name}_{base_name} = "{base}"',
+        f'strcmp {name}_dotted "${name}_probe" "{{${name}_{base_name}}}.{inner}.{node}"',
+        f'strcmp {name}_flat "${name}_probe" "{{${name}_{base_name}}}.{inner}_{node}"',
+        f"if ${name}_dotted = 0",
+        f'  set {name}_sep = "."',
         "else",
-        "  if $cell_flat = 0",
-        '    set cell_sep = "_"',
+        f"  if ${name}_flat = 0",
+        f'    set {name}_sep = "_"',
         "  else",
-        '    echo "Error: cell probe $cell_probe is neither the dotted nor the flat node name"',
+        f'    echo "Error: {name} probe ${name}_probe is neither the dotted nor the flat node name"',
         "    quit 1",
         "  end",
         "end",
     ]
+
+
+def cell_form(prefix):
+    """Control lines that set cell_sep to the separator of the cell nodes, or stop the run."""
+    return probe_form("cell", "array", prefix, "xr0c0", "q", "array")
 
 
 def cell_node(prefix, side):
@@ -296,6 +306,25 @@ def cell_state_control(prefix, path):
         "end",
     ])
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Column probes
+# ------------------------------------------------------------------------------
+# Every column is one flebit_column instance at deck level, xcol0 to xcol15,
+# with its sense amplifier as xsense and its write driver as xwrite inside.
+
+COLUMN_INSTANCE = "xcol"
+
+
+def column_form():
+    """Control lines that set column_sep to the separator inside a column, or stop the run."""
+    return probe_form("column", "instance", f"{COLUMN_INSTANCE}0", "xsense", "set_n", "column")
+
+
+def column_node(column, block, node):
+    """A node inside a column's block in the form that column_form found; column may be {$cc}."""
+    return f"v({COLUMN_INSTANCE}{column}.{block}{{$column_sep}}{node})"
 
 
 def check_cells(path, vdd, fraction=0.9):

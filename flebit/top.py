@@ -55,12 +55,9 @@ def body(supply=lambda block: "VDD", ground="VSS"):
     lines += section("Row decoder and array")
     lines.append(wrap(f"Xdecoder {registered} WL_EN {wordlines} {supply('decoder')} {ground} flebit_decoder"))
     lines.append(wrap(f"Xarray {bitlines} {wordlines} PRE_B {supply('array')} {ground} flebit_array"))
-    lines += section("Write drivers")
-    lines += [f"Xwrite{column} BL{column} BLB{column} D_R{column} WEN_COL {supply('write')} {ground} flebit_write_driver"
-              for column in range(BITS)]
-    lines += section("Sense amplifiers")
-    lines += [f"Xsense{column} BL{column} BLB{column} SAE RST_N Q{column} {supply('sense')} {ground} flebit_sense_amp"
-              for column in range(BITS)]
+    lines += section("Columns: write driver and sense amplifier")
+    lines += [f"Xcol{column} BL{column} BLB{column} D_R{column} WEN_COL SAE RST_N Q{column} "
+              f"{supply('write')} {supply('sense')} {ground} flebit_column" for column in range(BITS)]
     return lines
 
 

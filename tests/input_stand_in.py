@@ -89,8 +89,8 @@ def deck(text, max_step_ns, reset_after, **delays):
     lines = controller(**delays)
     lines += block("flebit_decoder", [f"A{bit}" for bit in range(4)] + ["WL_EN"] + wordlines + ["VDD", "VSS"])
     lines += block("flebit_precharge", ["BL", "BLB", "PRE_B", "VDD"])
-    lines += block("flebit_write_driver", ["BL", "BLB", "D", "WEN_COL", "VDD", "VSS"])
-    lines += block("flebit_sense_amp", ["BL", "BLB", "SAE", "RST_N", "Q", "VDD", "VSS"])
+    lines += block("flebit_column", ["BL", "BLB", "D", "WEN_COL", "SAE", "RST_N", "Q", "VDD_WRITE", "VDD_SENSE",
+                                     "VSS"])
 
     text = re.sub(r"(?m)^\.include .*\n", "", text)
     text = re.sub(r"(?m)^\.ic .*\n(\+ .*\n)*", "", text)

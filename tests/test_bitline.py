@@ -110,14 +110,16 @@ def bump(time, height, width=0.1):
 
 
 def stand_in(split_fall=None, residue=None, overshoot=None, kick=None, decoy=None, clock_to_q=None,
-             decided=None, precharge_on=1.6, wrong=None, swapped=None):
+             decided=None, precharge_on=1.6, wrong=None, swapped=None, flat=False):
     """Sources only, with the nodes that the control reads.
 
     split_fall maps (cycle, column) to the fall time of the read bitline (ns, VDD to 0), residue,
     overshoot and kick map (cycle, column, line) to a dip or bump (V), clock_to_q and decided map a
     column to the time of its Q and latch step after the toggling read's falling edge. decoy maps
     (cycle, column, line) to bumps outside both windows on the line that stays high, and wrong and
-    swapped name a (cycle, column) whose Q or whose falling bitline is the wrong one.
+    swapped name a (cycle, column) whose Q or whose falling bitline is the wrong one. With flat,
+    the latch nodes are those of an extracted column, and the literal probe is renamed as
+    signoff renames it.
     """
     split_fall, residue = split_fall or {}, residue or {}
     overshoot, kick, decoy = overshoot or {}, kick or {}, decoy or {}
@@ -178,13 +180,22 @@ def stand_in(split_fall=None, residue=None, overshoot=None, kick=None, decoy=Non
         lines.append(f"Vq{column} q{column} 0 {pwl(level)}")
 
         latch = decided.get(column, 0.3)
-        lines += [f".subckt latch{column}",
-                  f"Vset set_n 0 {pwl([(0.0, VDD), (fall + latch, VDD), (fall + latch + 0.1, 0.0)])}",
-                  "Vclear clear_n 0 {vdd}", f".ends latch{column}", f"Xsense{column} latch{column}"]
+        set_wave = pwl([(0.0, VDD), (fall + latch, VDD), (fall + latch + 0.1, 0.0)])
+        if flat:
+            lines += [f".subckt column{column}", f"Vset xsense_set_n 0 {set_wave}", "Vclear xsense_clear_n 0 {vdd}",
+                      f".ends column{column}"]
+        else:
+            lines += [f".subckt latch{column}", f"Vset set_n 0 {set_wave}", "Vclear clear_n 0 {vdd}",
+                      f".ends latch{column}", f".subckt column{column}", f"Xsense latch{column}",
+                      f".ends column{column}"]
+        lines.append(f"Xcol{column} column{column}")
 
     stop = rising[-1] + 0.5
+    setup = bitline.latch_saves()
+    if flat:
+        setup = setup.replace('"xcol0.xsense.set_n"', '"xcol0.xsense_set_n"', 1)
     lines += [".save " + " ".join(bitline.saves()), f".tran 0.05n {stop:g}n 0 0.02n", ".control",
-              bitline.control(accesses, LONG), ".endc", ".end", ""]
+              setup, bitline.control(accesses, LONG), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -255,6 +266,21 @@ def test_slowest_output_and_latch_in_both_orders(tmp_path, order):
     figures = figures_of(tmp_path, stand_in(clock_to_q={slow: 1.3, fast: 1.0}, decided={fast: 0.7, slow: 0.4}))
     assert figures["clock_to_q_ns"] == pytest.approx(1.3 + 0.01, abs=2e-3)
     assert figures["sense_margin_ns"] == pytest.approx(1.6 - 0.7, abs=2e-3)
+
+
+def test_latch_of_an_extracted_column_is_read(tmp_path):
+    figures = figures_of(tmp_path, stand_in(decided={5: 0.8}, flat=True))
+    assert figures["sense_margin_ns"] == pytest.approx(1.6 - 0.8, abs=2e-3)
+
+
+def test_latch_probe_of_neither_form_stops_the_run(tmp_path):
+    assert NGSPICE, "ngspice is not installed, so the read path measurements cannot be run"
+    text = stand_in().replace('"xcol0.xsense.set_n"', '"xcol0.xsense.set"', 1)
+    (tmp_path / "stand_in.sp").write_text(text)
+    done = subprocess.run([NGSPICE, "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "column probe xcol0.xsense.set is neither the dotted nor the flat node name" in done.stdout
+    assert "sense_margin_ns" not in done.stdout
 
 
 def test_one_wrong_bit_at_the_short_clock_is_counted(tmp_path):

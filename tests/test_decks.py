@@ -5,11 +5,14 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
-from flebit import bitline, energy, leakage, pattern, stimulus
+from flebit import bitline, energy, leakage, pattern, stimulus, top
 from flebit.stimulus import BITS, WORDS
+
+ROOT = Path(__file__).resolve().parents[1]
 
 DECKS = {"bitline": bitline, "energy": energy, "leakage": leakage, "pattern": pattern}
 CELL_DECKS = ("energy", "leakage", "pattern")
@@ -18,6 +21,53 @@ NGSPICE = shutil.which("ngspice")
 
 def control_of(text):
     return re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)[1]
+
+
+def instances(text):
+    """(instance, cell) of every subcircuit instance, continuation lines joined."""
+    lines = (line.split() for line in text.replace("\n+ ", " ").split("\n"))
+    return [(words[0].lower(), words[-1].lower()) for words in lines if words and words[0][0] in "xX"]
+
+
+# ------------------------------------------------------------------------------
+# Top level and columns
+# ------------------------------------------------------------------------------
+
+def test_top_level_instantiates_sixteen_columns():
+    text = top.subcircuit()
+    assert (ROOT / "spice" / "flebit.spice").read_text() == text
+    cells = [cell for _name, cell in instances(text)]
+    assert cells.count("flebit_column") == BITS
+    assert "flebit_sense_amp" not in cells and "flebit_write_driver" not in cells
+    lines = text.split("\n")
+    for column in range(BITS):
+        assert (f"Xcol{column} BL{column} BLB{column} D_R{column} WEN_COL SAE RST_N Q{column} VDD VDD VSS "
+                "flebit_column") in lines
+
+
+def test_columns_draw_from_the_write_and_sense_supplies():
+    lines = stimulus.macro_lines()
+    for column in range(BITS):
+        assert (f"xcol{column} bl{column} blb{column} d_r{column} wen_col sae rst_n q{column} vdd_write vdd_sense 0 "
+                "flebit_column") in lines
+
+
+# The sense offset benches keep the amplifier alone until they move to the column.
+BENCHES = sorted(path.name for path in (ROOT / "benches").glob("*.sp") if not path.name.startswith("sense"))
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_no_bench_instantiates_a_sense_amplifier_or_write_driver_alone(name):
+    cells = [cell for _name, cell in instances((ROOT / "benches" / name).read_text())]
+    assert "flebit_sense_amp" not in cells and "flebit_write_driver" not in cells
+
+
+def test_write_driver_bench_holds_its_sense_amplifier_reset():
+    found = [line.split() for line in (ROOT / "benches" / "write_driver.sp").read_text().split("\n")
+             if line.endswith(" flebit_column")]
+    assert len(found) == 1
+    _name, bl, blb, _data, _wen, sae, reset, *_rest = found[0]
+    assert (bl, blb, sae, reset) == ("bl", "blb", "0", "0")
 
 
 # ------------------------------------------------------------------------------

@@ -154,7 +154,9 @@ def test_deck_simulates_the_controller_with_its_loads_and_loops():
     text = input_timing.deck_text()
     assert re.findall(r"(?m)^\.include (\S+)$", text) == input_timing.NETLISTS
     assert "flebit_array" not in text and ".ic " not in text
-    assert len(re.findall(r"(?m)^xsense\d+ sense_bl sense_blb sae rst_n q\d+ ", text)) == stimulus.BITS
+    columns = r"(?m)^xcol(\d+) sense_bl sense_blb d_r\1 wen_col sae rst_n q\1 vdd_write vdd_sense 0 flebit_column$"
+    assert len(re.findall(columns, text)) == stimulus.BITS
+    assert "flebit_sense_amp" not in text and "flebit_write_driver" not in text
     control = control_of(text)
     assert control.count("tran ") == 1 and "while run < 2" in control
     assert "foreach name $nodes" in control and "foreach name $pins" in control

@@ -235,9 +235,9 @@ def test_deck_simulates_the_controller_with_its_loads_and_loops():
     for _name, cell in instances:
         counts[cell] = counts.get(cell, 0) + 1
     assert counts == {"flebit_ctrl": 1, "flebit_decoder": 1, "flebit_precharge": stimulus.BITS,
-                      "flebit_write_driver": stimulus.BITS, "flebit_sense_amp": stimulus.BITS}
-    # every sense amplifier reads the fixed split, every precharge cell its own column
-    assert len(re.findall(r"(?m)^xsense\d+ sense_bl sense_blb sae rst_n q\d+ ", text)) == stimulus.BITS
+                      "flebit_column": stimulus.BITS}
+    # every column sits on the fixed split, every precharge cell on its own column's bitlines
+    assert len(re.findall(r"(?m)^xcol\d+ sense_bl sense_blb d_r\d+ wen_col sae rst_n q\d+ ", text)) == stimulus.BITS
     assert all(f"Xprecharge{column} bl{column} blb{column} pre_b " in text for column in range(stimulus.BITS))
     control = control_of(text)
     assert f"while search < {len(input_timing_search.searches())}" in control

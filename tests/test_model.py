@@ -260,6 +260,79 @@ def test_missing_controller_netlist_fails(monkeypatch, tmp_path):
         model.macro_netlists({"pdk": tmp_path})
 
 
+def test_macro_netlists_leave_the_column_to_signoff(monkeypatch, tmp_path):
+    routed = tmp_path / "flebit_ctrl_routed.spice"
+    routed.write_text("* routed controller\n")
+    monkeypatch.setattr(model, "CONTROLLER_NETLIST", str(routed))
+    names = [Path(path).name for path in model.macro_netlists({"pdk": tmp_path})]
+    assert "flebit_column.spice" not in names and "flebit_array.spice" not in names
+    assert "flebit_decoder.spice" in names
+
+
+# ------------------------------------------------------------------------------
+# Column form in the netlist from signoff
+# ------------------------------------------------------------------------------
+
+SCHEMATIC_COLUMN = """.subckt flebit_column BL BLB D WEN_COL SAE RST_N Q VDD_WRITE VDD_SENSE VSS
+Xwrite BL BLB D WEN_COL VDD_WRITE VSS flebit_write_driver
+Xsense BL BLB SAE RST_N Q VDD_SENSE
++ VSS flebit_sense_amp
+.ends flebit_column
+"""
+
+EXTRACTED_COLUMN = """.subckt flebit_column BL BLB D WEN_COL SAE RST_N Q VDD_WRITE VDD_SENSE VSS
+X0 xsense_state xsense_state_n VDD_SENSE VDD_SENSE sg13_lv_pmos w=0.15u l=0.13u
+X1 xsense_state_n xsense_state VDD_SENSE VDD_SENSE sg13_lv_pmos w=0.15u l=0.13u
+.ends flebit_column
+"""
+
+
+def test_schematic_column_is_probed_dotted(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_COLUMN)
+    (tmp_path / "netlist.spice").write_text("* cells of the bench\n.include cells.spice\n")
+    assert model.column_separator(tmp_path / "netlist.spice") == "."
+
+
+def test_extracted_column_is_probed_flat(tmp_path):
+    (tmp_path / "netlist.spice").write_text(EXTRACTED_COLUMN)
+    assert model.column_separator(tmp_path / "netlist.spice") == "_"
+
+
+@pytest.mark.parametrize("text, message", [
+    (SCHEMATIC_COLUMN.replace("Xsense", "Xamp"), "neither an instance xsense"),
+    (EXTRACTED_COLUMN.replace("xsense_state_n", "xsense_node"), "neither an instance xsense"),
+    ("* no column\n", "no .subckt flebit_column"),
+    (".include missing.spice\n", "cannot read the netlist"),
+])
+def test_column_of_neither_form_fails(tmp_path, text, message):
+    (tmp_path / "netlist.spice").write_text(text)
+    with pytest.raises(model.BenchError, match=message):
+        model.column_separator(tmp_path / "netlist.spice")
+
+
+def test_sense_deck_probes_the_column_in_its_form(tmp_path):
+    (tmp_path / "netlist.spice").write_text(EXTRACTED_COLUMN)
+    where = {"header": "header.spice", "netlist": tmp_path / "netlist.spice", "pdk": tmp_path, "vdd": 1.2}
+    body = "\n".join(model.sense_body(where, [17e-15]))
+    assert ".ic v(xcol0.xsense_state)=0 v(xcol0.xsense_state_n)={vdd} v(q0)=0" in body
+    assert "flebit_sense_amp" not in body and body.count("flebit_column") == 16
+
+
+def test_controller_drives_the_columns_as_in_the_macro(monkeypatch, tmp_path):
+    routed = tmp_path / "flebit_ctrl_routed.spice"
+    routed.write_text("* routed controller\n")
+    monkeypatch.setattr(model, "CONTROLLER_NETLIST", str(routed))
+    where = {"header": "header.spice", "netlist": "cells.spice", "pdk": tmp_path, "vdd": 1.2}
+    lines = model.control_deck(where, [17e-15], 10e-15).split("\n")
+    columns = [line.split() for line in lines if line.endswith(" flebit_column")]
+    writing = [words for words in columns if words[3] == words[0].lower().replace("xwrite", "d_r")]
+    sensing = [words for words in columns if words[5:7] == ["sae", "rst_n"]]
+    assert len(columns) == len(writing) + len(sensing) == 32 and len(writing) == 16
+    # the write drivers drive the precharge row's bitlines, the sense amplifiers read fixed inputs
+    assert all(words[1].startswith("bl") and words[4:7] == ["wen_col", "0", "vdd"] for words in writing)
+    assert all(words[1:5] == ["high", "low", "0", "0"] for words in sensing)
+
+
 def test_committed_typical_parameters_name_their_run():
     text = (model.ROOT / model.TYPICAL / model.PARAMETER_FILE).read_text()
     found = model.ORIGIN_LINE.search(text)
