@@ -318,3 +318,15 @@ of sign-off run A in the README where that run covers them.
     stop when. Stops set once before the loop never fired in the runs that
     followed a reset, and delete all, which clears them between steps, also
     clears the save list. Each step now sets its saves and its two stops after reset.
+
+4.18 Controller loads of the model's columns
+    The first cut of the model's controller testbench on flebit_column put
+    each column on the fixed inputs of its sense amplifier, so the write
+    drivers pulled against ideal sources instead of the precharge row's
+    bitlines. The load that they put on WEN_COL changed with their drains
+    held, and the WEN_COL fall arc came out 8.2 ps early, 10 % of its
+    81.7 ps (runs W0 and W1 at tt). Each column now stands twice in that
+    testbench, one copy driving the bitlines from D_R and WEN_COL and one
+    reading the fixed inputs on SAE and RST_N, with the idle half of each
+    held by fixed levels. Every arc then lies within 0.6 ps of the separate
+    blocks (run W2).

@@ -220,7 +220,7 @@ With the routed controller, the waveforms of the overshoot testbench at ff, 1.32
 3 Input timing search
 ---------------------
 
-The input_setup and input_hold rows come from the input timing testbench, which clocks the routed controller twice from reset and moves the inputs under test towards the second rising edge. Every input is captured inside the controller and every node that the search judges is a controller output, so the testbench simulates the controller with the blocks that load its outputs in the macro: the decoder, the write drivers, the sense amplifiers and the array's precharge row, as schematics. The 256 cells and the array's wire capacitors are left out; each bitline carries 17 fF (the column capacitance that the model bench measured at tt in run H), each wordline 10 fF, and the sense amplifiers read a fixed 100 mV split from ideal sources. RST_N rises 2.5 ns ahead of the first edge, as in the whole-macro decks; until run J8 it rose 1.0 ns ahead, and at ss and 85 C the read and write registers then stayed in reset through the first edge, a cycle that no search judges (design failure 4.12). Runs D22 to D28 and run H simulated the whole macro with the extracted array. At ss, 1.08 V and 85 C the present testbench passed and failed the same trials as run H, and its figures agree with run H's within 0.2 ps (run J4). A trial fails when a register or phase output has the wrong level 4.6 ns after the edge, changes where it should not, or crosses more than 1.1 times later than with the input 1.0 ns from the edge, and when SAE misses the pulse of a read or pulses on another access. Each search runs its inputs at 1.0 ns first and then bisects a window below it, 0 to 0.8 ns for setup and -0.1 to 0.7 ns for hold. The address and data search takes three bisections (0.1 ns), the CE and WE setup searches take two (0.2 ns), and the CE and WE hold searches take one, a single trial at 0.3 ns. A figure is the time between the VDD/2 crossings of the input and of CLK at their pins on the closest passing trial, so it lies at or above the input's true edge. The table gives the figures of runs D23 (ss, -40 C) and D24 (ff, -40 C), and of run D22, a search in 0.094 ns steps from -0.5 to 1.0 ns at ss and -40 C, for comparison (ns).
+The input_setup and input_hold rows come from the input timing testbench, which clocks the routed controller twice from reset and moves the inputs under test towards the second rising edge. Every input is captured inside the controller and every node that the search judges is a controller output, so the testbench simulates the controller with the blocks that load its outputs in the macro: the decoder, the 16 columns of write driver and sense amplifier, and the array's precharge row, as schematics. The 256 cells and the array's wire capacitors are left out. Each bitline of the precharge row carries 17 fF (the column capacitance that the model bench measured at tt in run H), each wordline carries 10 fF, and the columns sit on a fixed 100 mV split from ideal sources, so that their write drivers pull against those sources in a write. At tt and both temperature ends the columns gave the same trials and figures as the separate write drivers and sense amplifiers (runs W0 and W1). RST_N rises 2.5 ns ahead of the first edge, as in the whole-macro decks; until run J8 it rose 1.0 ns ahead, and at ss and 85 C the read and write registers then stayed in reset through the first edge, a cycle that no search judges (design failure 4.12). Runs D22 to D28 and run H simulated the whole macro with the extracted array. At ss, 1.08 V and 85 C the present testbench passed and failed the same trials as run H, and its figures agree with run H's within 0.2 ps (run J4). A trial fails when a register or phase output has the wrong level 4.6 ns after the edge, changes where it should not, or crosses more than 1.1 times later than with the input 1.0 ns from the edge, and when SAE misses the pulse of a read or pulses on another access. Each search runs its inputs at 1.0 ns first and then bisects a window below it, 0 to 0.8 ns for setup and -0.1 to 0.7 ns for hold. The address and data search takes three bisections (0.1 ns), the CE and WE setup searches take two (0.2 ns), and the CE and WE hold searches take one, a single trial at 0.3 ns. A figure is the time between the VDD/2 crossings of the input and of CLK at their pins on the closest passing trial, so it lies at or above the input's true edge. The table gives the figures of runs D23 (ss, -40 C) and D24 (ff, -40 C), and of run D22, a search in 0.094 ns steps from -0.5 to 1.0 ns at ss and -40 C, for comparison (ns).
 
 .. list-table::
    :header-rows: 1
@@ -1452,7 +1452,16 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - L1
      - ``.ci/run`` on a clean clone beside a copy of the shared folder with an empty HOME, under ``/usr/bin/time -v``, 8 cores
      - commit 0790fad
+   * - W0
+     - ``signoff sim signoff/flebit.toml B --corner tt`` for the write_driver, bitline, energy, model_blocks, ctrl_phases and input_timing benches, with the separate write drivers and sense amplifiers
+     - commit 424ca43
+   * - W1
+     - the same benches on flebit_column, with the model's controller testbench in its first cut (columns on the fixed sense inputs)
+     - commit 9dc30a4
+   * - W2
+     - ``signoff sim signoff/flebit.toml model_blocks --corner tt`` with each column twice in the controller testbench
+     - commit 9dc30a4
 
 Runs E3 to E10 were made on 2026-12-25, and runs J1 to J14 on 2026-12-25 between 18:56 and 22:33 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
-Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC. The corner crossings are recorded with their own runs in the crossings document.
+Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC. Runs W0 to W2 were made on 2026-12-26 between 09:40 and 10:35 UTC. The corner crossings are recorded with their own runs in the crossings document.

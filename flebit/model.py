@@ -294,7 +294,7 @@ def column_parameters(where):
 # Bitlines are swept slowly against an open cell and an enabled driver. The
 # read current is taken on the side whose node holds 0, the trip point on the
 # side whose node holds 1, and the driver's low level against a cell that it
-# writes. Each driver is a column's, with its sense amplifier held in reset.
+# writes. Each driver is a column's, with its sense amplifier idle (SAE low).
 
 SWEEP_START_NS = 2.0
 SWEEP_NS = 100.0
