@@ -4,12 +4,17 @@
 """Write the sense decks: python3 -m flebit.sense deck benches/sense.sp
                          python3 -m flebit.sense q1 benches/sense_q1.sp
 
-Both decks search the offset of one sense amplifier with mismatch by bisection
-over the split. The sense deck searches from reset with Q = 0 and then checks
-the reads at 100 mV (resolution time, Q hold, kickback and energy). The sense_q1
-deck searches after a read that set Q = 1 (R13). The two searches were one deck
-until run H. They are two benches so that a run of the sense_offset row alone,
-as in its planted fault, simulates only the first search.
+Both decks search the offset of one column's sense amplifier with mismatch by
+bisection over the split. The sense deck searches from reset with Q = 0 and
+then checks the reads at 100 mV (resolution time, Q hold, kickback and
+energy). The sense_q1 deck searches after a read that set Q = 1 (R13). The two
+searches were one deck until run H. They are two benches so that a run of the
+sense_offset row alone simulates only the first search.
+
+Each deck instantiates the whole column, so that the write driver's idle
+drains load the bitlines, and signoff/flebit_column.toml runs the same deck on
+the extracted column. Every probe inside the column is written out in full, in
+the dotted form, which signoff renames to the extracted column's flat names.
 """
 
 import sys
@@ -18,6 +23,8 @@ from flebit import stimulus
 
 # Deck text below the title, up to the control section
 NETLIST = """\
+.include ../spice/flebit_column.spice
+
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
@@ -70,16 +77,18 @@ Xsae  sae   sae_in  vdd 0  sg13g2_buf_2
 Xrst  rst_n rst_in  vdd 0  sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* Sense amplifier
+* Column
 * ------------------------------------------------------------------------------
-Xdut  bl blb sae rst_n q vdut 0  flebit_sense_amp
+* The write driver idles with D and WEN_COL low and its own supply on vdd, so
+* vdut carries the sense amplifier's current alone.
+Xdut  bl blb 0 0 sae rst_n q vdd vdut 0  flebit_column
 Cq    q  0  10f
 
 * StrongARM in reset, latch holding Q = 0
-.ic v(xdut.set_n)={vdd} v(xdut.clear_n)={vdd} v(xdut.drain_bl)={vdd}
-+   v(xdut.drain_blb)={vdd} v(xdut.state)=0 v(xdut.state_n)={vdd} v(q)=0
+.ic v(xdut.xsense.set_n)={vdd} v(xdut.xsense.clear_n)={vdd} v(xdut.xsense.drain_bl)={vdd}
++   v(xdut.xsense.drain_blb)={vdd} v(xdut.xsense.state)=0 v(xdut.xsense.state_n)={vdd} v(q)=0
 
-.save v(q) v(sae) v(bl) v(xdut.set_n) v(xdut.clear_n) i(vdut)
+.save v(q) v(sae) v(bl) v(xdut.xsense.set_n) v(xdut.xsense.clear_n) i(vdut)
 """
 
 # Comment at the head of each search
@@ -149,9 +158,9 @@ while step < {LAST_STEP}
 # again after reset, which clears both.
 STOPS = [
     'delete all',
-    'save v(q) v(xdut.set_n) v(xdut.clear_n)',
-    'stop{after} when v(q) > $high_v when v(xdut.clear_n) > $high_v when v(xdut.set_n) < $low_v',
-    'stop{after} when v(q) < $low_v when v(xdut.set_n) > $high_v when v(xdut.clear_n) < $low_v',
+    'save v(q) v(xdut.xsense.set_n) v(xdut.xsense.clear_n)',
+    'stop{after} when v(q) > $high_v when v(xdut.xsense.clear_n) > $high_v when v(xdut.xsense.set_n) < $low_v',
+    'stop{after} when v(q) < $low_v when v(xdut.xsense.set_n) > $high_v when v(xdut.xsense.clear_n) < $low_v',
 ]
 
 # The run of a trial: from reset (history 0), or after a read of Q = 1 (history 1),
@@ -181,8 +190,8 @@ TRIAL_RUN = {
 # Decision of a trial and the bisection, to the end of the search
 SEARCH_END = """\
   let last = length(time) - 1
-  let set_level = v(xdut.set_n)[last]
-  let clear_level = v(xdut.clear_n)[last]
+  let set_level = v(xdut.xsense.set_n)[last]
+  let clear_level = v(xdut.xsense.clear_n)[last]
   let q_level = v(q)[last]
 
   let decision = -1

@@ -2,7 +2,8 @@
 # ==============================================================================
 # layout_rules.py  own LU.b and wide-metal spacing measures
 # ==============================================================================
-"""Measure the kit's rules LU.b and wide-metal spacing on a GDS."""
+"""Measure the kit's rules LU.b and wide-metal spacing on a GDS, and where a
+row of columns meets the array, count the columns whose bitlines miss."""
 
 import argparse
 import math
@@ -31,6 +32,9 @@ METAL3      = (30, 0)
 METAL4      = (50, 0)
 METAL5      = (67, 0)
 TOPMETAL2   = (134, 0)
+
+# Metal3 label layers: text, and the pin shapes that Magic also names
+METAL3_TEXT = [(30, 25), (30, 2)]
 
 # ------------------------------------------------------------------------------
 # Rule values (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json)
@@ -199,11 +203,89 @@ def wide_spacing(layout, top):
 
 
 # ------------------------------------------------------------------------------
+# Bitline landing
+# ------------------------------------------------------------------------------
+# The row of columns is compared with the array that it stands on: column c
+# lands when the row holds a BL label exactly at the array's BL<c> and a BLB
+# label exactly at its BLB<c>, both on Metal3. A row tiled by plain steps puts
+# an odd column's BL where the array's BLB is.
+
+def only_top(path):
+    if not os.path.isfile(path):
+        raise RuleError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RuleError(f"{path}: not a readable layout ({str(error).splitlines()[0]})")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
+        raise RuleError(f"{path}: expected one top cell, found {names}")
+    return layout, tops[0]
+
+
+def metal3_labels(layout, top):
+    """Every Metal3 label of the cell and its children, as (name, x, y) in database units."""
+    found = set()
+    for layer in METAL3_TEXT:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        shapes = top.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.STexts
+        while not shapes.at_end():
+            text = shapes.shape().text.transformed(shapes.trans())
+            found.add((text.string, text.x, text.y))
+            shapes.next()
+    return found
+
+
+def bitline_misses(tiled_path, array_path):
+    array_layout, array_top = only_top(array_path)
+    tiled_layout, tiled_top = only_top(tiled_path)
+    if array_layout.dbu != tiled_layout.dbu:
+        raise RuleError(f"{tiled_path} and {array_path} have different database units")
+
+    array_x = {}
+    for name, x, _ in metal3_labels(array_layout, array_top):
+        match = re.fullmatch(r"(BLB?)(\d+)", name)
+        if match:
+            array_x[(match.group(1), int(match.group(2)))] = x
+    columns = sorted({column for _, column in array_x})
+    if not columns:
+        raise RuleError(f"{array_path}: no BL or BLB labels on Metal3")
+    for column in range(columns[-1] + 1):
+        for side in ("BL", "BLB"):
+            if (side, column) not in array_x:
+                raise RuleError(f"{array_path}: no label {side}{column} on Metal3")
+
+    tiled_x = {"BL": set(), "BLB": set()}
+    for name, x, _ in metal3_labels(tiled_layout, tiled_top):
+        if name in tiled_x:
+            tiled_x[name].add(x)
+    for side, places in tiled_x.items():
+        if len(places) != len(columns):
+            raise RuleError(f"{tiled_path}: {len(places)} {side} labels on Metal3 for the array's {len(columns)} columns")
+
+    misses = 0
+    for column in columns:
+        landed = all(array_x[(side, column)] in tiled_x[side] for side in ("BL", "BLB"))
+        if not landed:
+            misses += 1
+            print(f"layout_rules: column {column} of {tiled_top.name} misses the array's BL{column} and BLB{column}",
+                  file=sys.stderr)
+    return misses
+
+
+# ------------------------------------------------------------------------------
 # Text cases
 # ------------------------------------------------------------------------------
-# One rectangle a line, "LAYER/DATATYPE X1 Y1 X2 Y2" in um, "#" starts a comment.
+# One rectangle a line, "LAYER/DATATYPE X1 Y1 X2 Y2" in um, or one label,
+# "LAYER/DATATYPE X Y NAME"; "#" starts a comment.
 
 LINE = re.compile(r"^(\d+)/(\d+)((?:\s+-?\d+(?:\.\d*)?){4})$")
+LABEL = re.compile(r"^(\d+)/(\d+)\s+(-?\d+(?:\.\d*)?)\s+(-?\d+(?:\.\d*)?)\s+([A-Za-z_]\w*)$")
 
 
 def draw(text_path, gds_path, top_name):
@@ -218,9 +300,15 @@ def draw(text_path, gds_path, top_name):
             line = raw.split("#", 1)[0].strip()
             if not line:
                 continue
+            label = LABEL.match(line)
+            if label is not None:
+                index = layout.layer(int(label.group(1)), int(label.group(2)))
+                top.shapes(index).insert(db.DText(label.group(5), float(label.group(3)), float(label.group(4))))
+                count += 1
+                continue
             match = LINE.match(line)
             if match is None:
-                raise RuleError(f"{text_path}:{number}: expected LAYER/DATATYPE X1 Y1 X2 Y2, got {line!r}")
+                raise RuleError(f"{text_path}:{number}: expected LAYER/DATATYPE X1 Y1 X2 Y2 or X Y NAME, got {line!r}")
             x1, y1, x2, y2 = (float(value) for value in match.group(3).split())
             if x1 == x2 or y1 == y2:
                 raise RuleError(f"{text_path}:{number}: empty rectangle")
@@ -228,7 +316,7 @@ def draw(text_path, gds_path, top_name):
             top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
             count += 1
     if count == 0:
-        raise RuleError(f"{text_path}: no rectangles")
+        raise RuleError(f"{text_path}: no rectangles or labels")
     layout.add_meta_info(db.LayoutMetaInfo("generator", "scripts/layout_rules.py --draw", None, True))
     layout.write(gds_path)
 
@@ -258,9 +346,13 @@ def main():
     parser = argparse.ArgumentParser(description="Measure LU.b and wide-metal spacing on a GDS.")
     parser.add_argument("--draw", metavar="CASE", help="write the rectangles of CASE to GDS, then stop")
     parser.add_argument("--netlist", metavar="SPICE", help="netlist that must define TOPCELL")
+    parser.add_argument("--tiled", metavar="GDS", help="row of columns whose bitlines must meet the array's")
+    parser.add_argument("--array", metavar="GDS", help="array that the row of --tiled stands on")
     parser.add_argument("gds")
     parser.add_argument("top")
     args = parser.parse_args()
+    if (args.tiled is None) != (args.array is None):
+        parser.error("--tiled and --array go together")
 
     try:
         if args.draw:
@@ -271,6 +363,7 @@ def main():
         layout, top = load(args.gds, args.top)
         distance, x, y = lub_distance(layout, top)
         violations = wide_spacing(layout, top)
+        misses = bitline_misses(args.tiled, args.array) if args.tiled else None
     except RuleError as error:
         print(f"layout_rules: error: {error}", file=sys.stderr)
         return 1
@@ -278,6 +371,8 @@ def main():
     print(f"layout_rules: farthest N+ near ({x:.3f}, {y:.3f}) um", file=sys.stderr)
     print(f"lub_max_um = {distance:.3f}")
     print(f"wide_spacing_violations = {violations}")
+    if misses is not None:
+        print(f"bitline_misses = {misses}")
     return 0
 
 

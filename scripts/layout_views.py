@@ -2,9 +2,11 @@
 # ==============================================================================
 # layout_views.py  renders the array and bitcell layouts as PNG
 # ==============================================================================
-"""Write flebit_array.png and flebit_bitcell.png from the drawn GDS.
+"""Write flebit_array.png and flebit_bitcell.png from the drawn GDS, or with
+--cell one picture of that cell alone.
 
     $PYTHON_EXE scripts/layout_views.py build/layout/flebit_array.gds doc
+    $PYTHON_EXE scripts/layout_views.py --cell flebit_column build/layout/flebit_column.gds doc
 """
 
 import argparse
@@ -22,6 +24,10 @@ VIEWS = [
     ("flebit_array.png", "flebit_array", 1000, 720),
     ("flebit_bitcell.png", "flebit_bitcell", 800, 480),
 ]
+
+# Size of a picture of one cell alone; the column is tall and narrow
+CELL_VIEW = {"flebit_column": (300, 1200)}
+DEFAULT_CELL_VIEW = (800, 800)
 
 
 def render(gds, cell_name, layers, path, width, height):
@@ -43,7 +49,8 @@ def render(gds, cell_name, layers, path, width, height):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("gds", type=Path, help="the array GDS")
+    parser.add_argument("--cell", help="draw this cell alone, to CELL.png")
+    parser.add_argument("gds", type=Path, help="the array GDS, or the GDS holding --cell")
     parser.add_argument("folder", type=Path, help="where the PNG files go")
     args = parser.parse_args(argv)
     if not args.gds.is_file():
@@ -56,7 +63,10 @@ def main(argv=None):
         print(f"layout_views.py: no layer properties at {layers}, using KLayout's colours", file=sys.stderr)
         layers = None
 
-    for name, cell_name, width, height in VIEWS:
+    views = VIEWS
+    if args.cell:
+        views = [(f"{args.cell}.png", args.cell, *CELL_VIEW.get(args.cell, DEFAULT_CELL_VIEW))]
+    for name, cell_name, width, height in views:
         try:
             render(args.gds, cell_name, layers, args.folder / name, width, height)
         except (ValueError, RuntimeError) as error:

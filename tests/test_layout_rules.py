@@ -161,3 +161,88 @@ def test_netlist_of_another_cell_fails(python_exe, tmp_path):
     netlist = tmp_path / "other.spice"
     netlist.write_text("* other\n.subckt other VDD VSS\n.ends other\n", encoding="utf-8")
     assert_fails(run(python_exe, "--netlist", netlist, gds, "top"), "no subcircuit top")
+
+
+# ------------------------------------------------------------------------------
+# Bitline landing
+# ------------------------------------------------------------------------------
+# Labels as the array and the column row carry them: BL<c> and BLB<c> on the
+# array, BL and BLB in every column of the row, all on Metal3 text.
+
+PITCH = 3.28
+BL_X = 0.45
+COLUMNS = 16
+
+
+def bitline_x(column, side, mirrored):
+    offset = BL_X if side == "BL" else PITCH - BL_X
+    if mirrored and column % 2:
+        return (column + 1) * PITCH - offset
+    return column * PITCH + offset
+
+
+def label_case(python_exe, tmp_path, name, numbered, mirrored, missing=None):
+    lines = [f"# {name}: bitline labels of {COLUMNS} columns"]
+    for column in range(COLUMNS):
+        for side in ("BL", "BLB"):
+            label = f"{side}{column}" if numbered else side
+            if f"{side}{column}" != missing:
+                lines.append(f"30/25 {bitline_x(column, side, mirrored):.3f} 0.10 {label}")
+    case = tmp_path / f"{name}.txt"
+    case.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    gds = tmp_path / f"{name}.gds"
+    result = run(python_exe, "--draw", case, gds, name)
+    assert result.returncode == 0, result.stderr
+    return gds
+
+
+def landing(python_exe, tmp_path, row, array):
+    strip = draw(python_exe, tmp_path, "layout_lub_strip")
+    return run(python_exe, "--tiled", row, "--array", array, strip, "top")
+
+
+def misses(result):
+    assert result.returncode == 0, result.stderr
+    found = [line for line in result.stdout.splitlines() if line.startswith("bitline_misses = ")]
+    assert len(found) == 1
+    return int(found[0].split(" = ")[1])
+
+
+def test_mirrored_row_lands_on_every_column(python_exe, tmp_path):
+    array = label_case(python_exe, tmp_path, "array", True, True)
+    row = label_case(python_exe, tmp_path, "row", False, True)
+    assert misses(landing(python_exe, tmp_path, row, array)) == 0
+
+
+def test_stepped_row_misses_every_odd_column(python_exe, tmp_path):
+    array = label_case(python_exe, tmp_path, "array", True, True)
+    row = label_case(python_exe, tmp_path, "row", False, False)
+    result = landing(python_exe, tmp_path, row, array)
+    assert misses(result) == COLUMNS // 2
+    assert "column 1 of row misses" in result.stderr and "column 0 of row" not in result.stderr
+
+
+def test_missing_row_file_fails(python_exe, tmp_path):
+    array = label_case(python_exe, tmp_path, "array", True, True)
+    assert_fails(landing(python_exe, tmp_path, tmp_path / "absent.gds", array), "no such file")
+
+
+def test_missing_array_label_fails(python_exe, tmp_path):
+    array = label_case(python_exe, tmp_path, "array", True, True, missing="BLB5")
+    row = label_case(python_exe, tmp_path, "row", False, True)
+    assert_fails(landing(python_exe, tmp_path, row, array), "no label BLB5")
+
+
+def test_row_without_labels_fails(python_exe, tmp_path):
+    array = label_case(python_exe, tmp_path, "array", True, True)
+    case = tmp_path / "bare.txt"
+    case.write_text("# bare row: metal only\n30/0 0 0 52.48 0.2\n", encoding="utf-8")
+    row = tmp_path / "bare.gds"
+    assert run(python_exe, "--draw", case, row, "bare").returncode == 0
+    assert_fails(landing(python_exe, tmp_path, row, array), "0 BL labels")
+
+
+def test_tiled_needs_array(python_exe, tmp_path):
+    strip = draw(python_exe, tmp_path, "layout_lub_strip")
+    result = run(python_exe, "--tiled", strip, strip, "top")
+    assert result.returncode != 0 and "go together" in result.stderr

@@ -48,8 +48,21 @@ def test_every_step_sets_its_stops_after_reset():
         assert lines[reset + 1] == "delete all" and len(stops) == 2
         assert all(("when time > 5.9e-9" in line) == (history == 1) for line in stops)
         # each stop is the decision that the step then checks: one output low, the other high, Q agreeing
-        assert any("v(q) > $high_v" in line and "v(xdut.set_n) < $low_v" in line for line in stops)
-        assert any("v(q) < $low_v" in line and "v(xdut.clear_n) < $low_v" in line for line in stops)
+        assert any("v(q) > $high_v" in line and "v(xdut.xsense.set_n) < $low_v" in line for line in stops)
+        assert any("v(q) < $low_v" in line and "v(xdut.xsense.clear_n) < $low_v" in line for line in stops)
+
+
+def test_decks_sense_one_whole_column_with_its_write_driver_idle():
+    for history in (0, 1):
+        text = sense.deck_text(history)
+        assert ".include ../spice/flebit_column.spice" in text
+        # BL BLB D WEN_COL SAE RST_N Q VDD_WRITE VDD_SENSE VSS
+        instances = re.findall(r"(?m)^Xdut\s+(.*)$", text)
+        assert [line.split() for line in instances] == [
+            ["bl", "blb", "0", "0", "sae", "rst_n", "q", "vdd", "vdut", "0", "flebit_column"]]
+        # every inner probe names the column's sense amplifier, in the dotted form signoff renames
+        probes = set(re.findall(r"xdut\.[\w.]+", text))
+        assert probes and all(probe.startswith("xdut.xsense.") for probe in probes)
 
 
 def test_untested_ends_run_only_when_the_bisection_left_them():
