@@ -17,7 +17,8 @@ cells and no column multiplexing, so each column has its own precharge, write
 driver and sense amplifier. The controller is built from kit standard cells and
 routed by the kit's stock OpenROAD flow. The cell array and its precharge row
 are drawn, and every figure marked "extracted" was simulated on the array
-netlist extracted from that layout.
+netlist extracted from that layout. The column periphery, one column's write
+driver and sense amplifier, is drawn as well (section 8.1).
 
 Figures are given with the run that made them. Runs are named in section 11,
 and each figure says whether it comes from the transistors (with the array
@@ -397,13 +398,21 @@ The nominal cell has a read static noise margin of 158.7 mV at fs, 1.08 V and
 sense amplifier's offset without mismatch is -1.15 mV at tt and -0.90 mV at
 fs (model_sense_offset rows, run L1).
 
+The drawn column is judged on its extracted netlist by its own configuration
+(column_sense_offset). Its offset sigma at fs is 12.47 mV over 30 samples
+(run N1) and 10.94 mV over 300 (run N7), against 11.85 and 11.08 mV on the
+schematic. A sigma of 30 samples moves by some 13 % from one set of draws to
+another, and the extracted netlist hands the draws to its devices in an order
+of its own, so the 300-sample figures are the ones to compare. The extracted
+column's offset without mismatch is -0.08 mV at tt (run N4).
+
 8 Area
 ------
 
-The array is drawn, and the controller is placed and routed by the kit's
-stock OpenROAD flow (run F2). Their sizes are given below. The decoder, write
-drivers and sense amplifiers have schematics but no layout yet, so the macro's
-total area is not given.
+The array and the column periphery are drawn, and the controller is placed
+and routed by the kit's stock OpenROAD flow (run F2). Their sizes are given
+below. The decoder has a schematic but no layout yet, so the macro's total
+area is not given.
 
 .. list-table::
    :header-rows: 1
@@ -418,17 +427,97 @@ total area is not given.
    * - Array with two tap rows and the precharge row
      - 53.1 x 29.4 um
      - 1561.1 um2
+   * - Column periphery, one column at the bitcell's pitch
+     - 3.28 x 26.31 um
+     - 86.3 um2
+   * - Row of 16 columns above the precharge row
+     - 52.48 x 26.31 um
+     - 1380.7 um2
    * - Controller core, 84 cells at 44 % utilisation (routed die of the
        stock flow 101.3 x 101.3 um)
      - 65.0 x 65.0 um
      - 4226 um2
+
+8.1 Column layout
+~~~~~~~~~~~~~~~~~
+
+``scripts/draw_column.tcl`` draws flebit_column in Magic at the bitcell's
+3.28 um pitch. The row of 16 stands above the precharge row with every odd
+column mirrored about its own centre line, as the array mirrors its odd
+columns, so that each column's BL meets the array's BL. The wells run
+0.2 um past the outer edges of the row, which the areas above leave out.
+From the array's side up, a column holds the write driver, MTAIL, the input
+quad, the StrongARM latch with its reset devices, the SR latch, the Q buffer
+and the data inverter. BL and BLB come up on Metal3 at 0.45 and 2.83 um, the
+array's tracks, into the write driver's drains and the input gates. SAE,
+RST_N, WEN_COL, VDD_SENSE, VDD_WRITE and VSS run across the row on Metal2, and
+VSS also runs on Metal3 at both column edges. SAE is drawn as two rails, one at
+MTAIL and one at the reset devices, which the level above the row joins.
+D enters on Metal4 and Q leaves on Metal3 at the top edge.
+
+The input pair is a common-centroid quad in two rows of four fingers, A B B A
+over B A A B, where A is MINL and B is MINR. Row 2 and all its wiring are
+row 1 turned 180 degrees about the quad's centre, which carries every BL net
+onto its BLB partner. The latch and reset devices are mirrored about the
+column's centre line, and VSS shields keep the two cross-coupling lines and
+the two far gate straps off the blocks on either side. The extracted wiring of
+each pair of nodes is given below (run N1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Nodes
+     - BL side
+     - BLB side
+     - Difference
+   * - BL, BLB
+     - 5.820 fF
+     - 5.808 fF
+     - 0.22 %
+   * - drain_bl, drain_blb
+     - 4.269 fF
+     - 4.269 fF
+     - 0.01 %
+   * - set_n, clear_n
+     - 2.360 fF
+     - 2.348 fF
+     - 0.53 %
+
+The column carries 38.99 fF of extracted wiring in all. The wiring slows the
+read from SAE to Q to 0.58 ns at tt, against 0.47 ns on the schematic (runs
+N3 and N4). The pitch changed no device size. It forced the layout choices
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Part
+     - Choice
+     - Reason
+   * - Dummy gates of the input quad
+     - Poly only, 0.07 um beyond each end of both rows, tied to VSS
+     - A dummy gate on the diffusion with a contacted end of its own takes a
+       row to 3.36 um.
+   * - Gate contacts of the outer input fingers
+     - Set 0.045 um outward of their gates
+     - They clear the tail strips that pass between them by 0.18 um.
+   * - PMOS latch gates
+     - Stepped 0.33 um outward of the NMOS latch gates
+     - The four reset devices, 0.30 um heads at a 0.51 um pitch, fit over the
+       shared VDD diffusion between them.
+   * - MCLRP3
+     - In a second VDD_SENSE well beside MOUTP
+     - A fifth gate in the SR latch's PMOS row does not fit with the set and
+       clear devices mirrored.
 
 9 Figures not met
 -----------------
 
 Every row of the specification and every own row was met in run L1, and the
 two stretch rows as well. Three aims of the project stand open in the pending
-list, which CI prints, with the column periphery, which is not drawn yet.
+list, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -489,6 +578,11 @@ named under each.
 
    Drawn array, 53.1 x 29.4 um.
 
+.. figure:: flebit_column.png
+
+   Drawn column periphery, 3.28 x 26.31 um, write driver at the bottom and
+   data inverter at the top, run N6.
+
 11 Runs
 -------
 
@@ -539,3 +633,28 @@ commit.
    * - P5
      - ``make model-typical``
      - commit d3f7ef4, routed controller
+   * - N1
+     - ``signoff run signoff/flebit_column.toml -j 2``
+     - commit e057186, extracted column
+   * - N2
+     - ``signoff sim signoff/flebit.toml sense --corner tt -j 2``
+     - commit e057186, column schematic
+   * - N3
+     - ``signoff sim`` of the sense bench at tt, ``--samples 0``, on the
+       schematic and on the column layouts before design failures 5.4 and 5.5
+       were fixed
+     - working tree before commit e057186
+   * - N4
+     - ``signoff sim signoff/flebit_column.toml sense --corner tt --samples 0``
+     - commit e057186, extracted column
+   * - N5
+     - ``signoff sim signoff/flebit_column.toml sense --corner fs --samples
+       30`` with the narrow-pair fault's first form (design failure 5.6)
+     - working tree before commit e057186
+   * - N6
+     - ``make views`` (``scripts/layout_views.py --cell flebit_column``)
+     - commit e057186
+   * - N7
+     - ``signoff sim signoff/flebit_column.toml sense --corner fs --samples
+       300 -j 2``
+     - commit e057186, extracted column

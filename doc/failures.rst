@@ -318,3 +318,66 @@ of sign-off run A in the README where that run covers them.
     stop when. Stops set once before the loop never fired in the runs that
     followed a reset, and delete all, which clears them between steps, also
     clears the save list. Each step now sets its saves and its two stops after reset.
+
+5 Column layout
+---------------
+
+5.1 Drains joined by Magic's reading of two vias
+    In the first column layout the two straps that collect drain_bl and
+    drain_blb in the gap of the input quad stood at the minimum Metal2
+    spacing, with a Via1 cut of each in line 0.22 um apart. Magic reads Via1
+    from GDS by growing the cuts and closing gaps of that size, so it took the
+    two cuts as one via, and LVS found the two drains as one net (12 PMOS in
+    the layout against 13 in the schematic, the two drain reset devices merged
+    as parallel). The straps now stand 0.6 um apart, and no two cuts of
+    different nets stand in line at the minimum spacing.
+
+5.2 Latch well without a tie
+    The well of the PMOS latch, the reset devices and the SR latch's PMOS row
+    had no tie, and LVS found nine PMOS bodies on a well net of their own. Two
+    ties now sit at the column edges beside the reset devices and reach
+    VDD_SENSE through the Metal3 straps that join its two rails.
+
+5.3 Unequal bitline capacitance
+    The first extraction gave 5.30 fF of wiring on BL against 4.93 fF on BLB
+    (7.6 %). Below the quad, the BL far strap crossed both tail strips and ran
+    0.21 um beside the tail bar on Metal2, and MTAIL's gate was contacted on
+    the BL side alone. Above the quad, where the BLB far strap is the turned
+    image of the BL one, the tail strips had stopped at row 2. The tail bar
+    moved to Metal1, the tail strips now run on past row 2's straps, both near
+    straps reach across both tail strips, MTAIL's gate is contacted at both
+    ends, and VSS shields stand beyond both far straps. The two bitlines now
+    differ by 0.2 %.
+
+5.4 set_n and clear_n seen by different neighbours
+    The latch's two cross-coupling lines lie one above the other, the clear_n
+    line next to the NMOS latch and the set_n line at the edge of the PMOS
+    latch's well. set_n coupled 0.18 fF more to VDD_SENSE, clear_n more to
+    both drains, and the extracted column showed 2.42 mV of offset without
+    mismatch at tt against -0.86 mV on the schematic (runs N3). VSS
+    shields now stand 0.41 um outside the pair of lines, and the PMOS latch
+    stands 0.5 um further up. The two nodes differ by 0.5 % and the offset
+    without mismatch is -0.08 mV (run N4).
+
+5.5 SAE riser beside the drain risers
+    SAE first reached the reset devices from MTAIL on a Metal3 line down the
+    centre of the column, between the two drain risers, and coupled 1.09 fF
+    to each drain. With the other wiring, this took the resolution time of
+    the extracted column to 0.64 ns at tt against 0.47 ns on the schematic
+    (runs N3).
+    SAE is now drawn as two rails, one at MTAIL and one at the reset devices,
+    which the row above the columns joins (``joined`` in the column's
+    configuration), and the resolution time is 0.58 ns (run N4).
+
+5.6 Narrow-pair fault not caught at 0.3 um a finger
+    The planted fault of the narrow input pair first drew the quad's fingers
+    at 0.3 um, 1.2 um a side in four fingers. The extracted column gave
+    13.27 mV of offset sigma at fs over 30 samples (run N5), under 15 mV, so
+    the fault was not caught. Beside the threshold shift, which scales with
+    gate area, the kit's mismatch model draws each instance's length and width
+    by a fixed 2 and 4 nm, and the four extracted fingers of a side are four
+    instances. That part does not grow as the fingers narrow, so narrower
+    fingers raise the sigma less than their gate area suggests, and a finger
+    cannot be narrower than 0.3 um and still hold a contact. The fault now
+    draws one row of the quad at 0.3 um a finger, 0.6 um a side in two
+    fingers, the schematic likewise, and gives 16.61 mV (run N1).

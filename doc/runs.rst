@@ -1452,7 +1452,28 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - L1
      - ``.ci/run`` on a clean clone beside a copy of the shared folder with an empty HOME, under ``/usr/bin/time -v``, 8 cores
      - commit 0790fad
+   * - N1
+     - ``signoff run signoff/flebit_column.toml -j 2`` under ``/usr/bin/time -v``
+     - commit e057186, extracted column
+   * - N2
+     - ``signoff sim signoff/flebit.toml sense --corner tt -j 2``
+     - commit e057186, column schematic
+   * - N3
+     - sense bench at tt with ``--samples 0``, on the schematic and on the column layouts before design failures 5.4 and 5.5 were fixed
+     - working tree before commit e057186
+   * - N4
+     - ``signoff sim signoff/flebit_column.toml sense --corner tt --samples 0``
+     - commit e057186, extracted column
+   * - N5
+     - ``signoff sim signoff/flebit_column.toml sense --corner fs --samples 30 -j 2`` with the narrow-pair fault's first form
+     - working tree before commit e057186
+   * - N6
+     - ``scripts/layout_views.py --cell flebit_column``, the column's line of ``make views``
+     - commit e057186
+   * - N7
+     - ``signoff sim signoff/flebit_column.toml sense --corner fs --samples 300 -j 2``
+     - commit e057186, extracted column
 
 Runs E3 to E10 were made on 2026-12-25, and runs J1 to J14 on 2026-12-25 between 18:56 and 22:33 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
-Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC. The corner crossings are recorded with their own runs in the crossings document.
+Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC. Runs N1 to N7 were made on 2026-12-26 between 10:20 and 11:30 UTC with two simulations at a time on six cores shared with two other sessions. Run N1 took 3.8 minutes of wall time and 443 CPU s (user plus system), of which the narrow-pair fault took 104 s of wall time. The corner crossings are recorded with their own runs in the crossings document.

@@ -517,8 +517,9 @@ foreach {head riser} {1.32 1.13} {
 # ==============================================================================
 # The set and clear devices, MSETP1 and MSETN1 on set_n, MCLRP1 and MCLRN1 on
 # clear_n, are mirror images on the two inner gate lines, so that both inputs
-# see the same gates and the same wiring. NAND2 on the left, NAND3 on the right;
-# MCLRP3 sits with the Q buffer above.
+# see the same gates and the same wiring. NAND2 on the left, NAND3 on the
+# right. MCLRP3 sits with the Q buffer above, because a fifth gate in the
+# PMOS row does not fit the pitch with the set and clear devices mirrored.
 
 set sr_contact [expr {$heads_top + 0.26}]
 set sr_p       [expr {$sr_contact + 0.32}]
