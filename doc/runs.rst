@@ -1185,6 +1185,16 @@ ci_wall_time stays in the pending list with these figures. Each bench's run
 limit is now 1.5 times its slowest run in L1, rounded up to a whole minute,
 and patience is no longer set.
 
+Run L2 was the same on a clean clone of commit cf447fe, which changed only
+documents after L1, with every process of ``.ci/run`` held to two cores by
+``taskset -c 0,1``, from 09:35 to 11:48 UTC on 2026-12-26, while other work
+ran on the remaining six cores. It exited 0 with SIGNOFF PASS on both
+configurations and every planted fault caught, in 7982 s (2 hours 13
+minutes) of wall time and 15,169 CPU s (15,045 user and 124 system). That is
+782 s over the CI limit of 7200 s for a 2-core machine, as expected of a run
+above the goal of 12,600 CPU s, which at two cores in parallel would take
+about 6,300 s.
+
 
 12 Runs
 -------
@@ -1452,6 +1462,9 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - L1
      - ``.ci/run`` on a clean clone beside a copy of the shared folder with an empty HOME, under ``/usr/bin/time -v``, 8 cores
      - commit 0790fad
+   * - L2
+     - ``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` on a clean clone with an empty HOME, 2 cores
+     - commit cf447fe
 
 Runs E3 to E10 were made on 2026-12-25, and runs J1 to J14 on 2026-12-25 between 18:56 and 22:33 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 

@@ -32,24 +32,7 @@ The controller is synthesised from SystemVerilog onto the kit's standard cells a
 
 ## 2 Results
 
-The table gives every row of the specification and the project's own rows as they stood after run L1, a run of `.ci/run` on a clean clone of commit 0790fad with an empty HOME on 2026-12-26 (exit status 0, `signoff` is the project's sign-off command. It judges what the project builds, and its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in the pending list. `signoff/flebit_array.toml` (kind analog) judges the drawn array alone: the kit's DRC deck, LVS, its extraction, the standby leakage row and two rules measured by the project's own script, the LU.b tie distance and the wide-metal spacings. `signoff/flebit.toml` (kind models) holds every other row and simulates the extracted array in every whole-macro testbench. Both include the locked limits in `signoff/`, which equal the shared lock, and each lists its planted faults.
-
-CI has a budget of 17,000 CPU s for the whole of `.ci/run` and a goal of 12,600, at which it would also finish within its 2-hour limit on a 2-core machine. `make cpu` prints the CPU seconds of every run of the last sign-off by bench, corner and planted fault, and CI prints it at the end. The table gives run L1's sums by part; the split of the budget and the earlier figures are in "flebit runs and studies", section 11.7.
-
-| Part | Runs | CPU s (run L1) |
-|---|---|---|
-| pattern, five corners and 0.9 V | 6 | 6,215 |
-| read path testbench and energy testbench | 12 | 3,199 |
-| input setup and hold trials | 10 | 1,599 |
-| sense offset searches, both histories | 300 samples | 1,523 |
-| cell margins, write driver and leakage | 721 | 1,147 |
-| phase testbench | 10 | 464 |
-| model bench at tt and block bench at fs | 2 | 346 |
-| logic, reset, flow and the array's configuration | 14 | 52 |
-| planted faults | 4 | 806 |
-| whole of `.ci/run` by `/usr/bin/time` (user plus system) | | 14,584 |
-
-Run L1 took 37.4 minutes of wall time on 8 cores, of which the rows of `signoff/flebit.toml` took 30 minutes and its planted faults 5. The pattern runs take about 18 minutes each, and the one at 0.9 V starts 10 minutes after the other five in signoff's run order. Each bench's run limit is 1.5 times its slowest run in L1, rounded up to a whole minute. The aim of 30 minutes and the goal of 12,600 CPU s are not met, and ci_wall_time stands in the pending list with these figures. PASS on `signoff/flebit_array.toml` and `signoff/flebit.toml`, 37.4 minutes of wall time and 14,584 CPU s on 8 cores). "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the extracted array and the routed controller with its extracted wire loads, with the other blocks as schematics ("extracted array"). The cell, sense and write-driver rows simulate schematics, the phase rows the routed controller with estimated loads for the blocks it drives, and the input rows the routed controller with the schematics of the blocks that load it. Where a row is split into an ss row at the split row's 1.08 V and a row at the other corners, the worse of the two is given.
+The table gives every row of the specification and the project's own rows as they stood after run L1, a run of `.ci/run` on a clean clone of commit 0790fad with an empty HOME on 2026-12-26 (exit status 0, SIGNOFF PASS on `signoff/flebit_array.toml` and `signoff/flebit.toml`, 37.4 minutes of wall time and 14,584 CPU s on 8 cores). "Worst" is the worst value over the row's corners, temperatures and samples. The whole-macro rows simulate the extracted array and the routed controller with its extracted wire loads, with the other blocks as schematics ("extracted array"). The cell, sense and write-driver rows simulate schematics, the phase rows the routed controller with estimated loads for the blocks it drives, and the input rows the routed controller with the schematics of the blocks that load it. Where a row is split into an ss row at the split row's 1.08 V and a row at the other corners, the worse of the two is given.
 
 | Row | Limit | Worst | Where | Status (run L1) |
 |---|---|---|---|---|
@@ -123,7 +106,7 @@ CI has a budget of 17,000 CPU s for the whole of `.ci/run` and a goal of 12,600,
 | planted faults | 4 | 806 |
 | whole of `.ci/run` by `/usr/bin/time` (user plus system) | | 14,584 |
 
-Run L1 took 37.4 minutes of wall time on 8 cores, of which the rows of `signoff/flebit.toml` took 30 minutes and its planted faults 5. The pattern runs take about 18 minutes each, and the one at 0.9 V starts 10 minutes after the other five in signoff's run order. Each bench's run limit is 1.5 times its slowest run in L1, rounded up to a whole minute. The aim of 30 minutes and the goal of 12,600 CPU s are not met, and ci_wall_time stands in the pending list with these figures.
+Run L1 took 37.4 minutes of wall time on 8 cores, of which the rows of `signoff/flebit.toml` took 30 minutes and its planted faults 5. The pattern runs take about 18 minutes each, and the one at 0.9 V starts 10 minutes after the other five in signoff's run order. Run L2, the same run on 2 cores (`taskset -c 0,1`), passed in 2 hours 13 minutes of wall time and 15,169 CPU s, over the CI limit of 2 hours, as expected of a run above the CPU goal. Each bench's run limit is 1.5 times its slowest run in L1, rounded up to a whole minute. The aim of 30 minutes and the goal of 12,600 CPU s are not met, and ci_wall_time stands in the pending list with these figures.
 
 ## 5 Targets outside CI
 
