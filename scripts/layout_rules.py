@@ -72,7 +72,7 @@ class RuleError(Exception):
 # Layout input
 # ------------------------------------------------------------------------------
 
-def load(path, top_name):
+def read_layout(path):
     if not os.path.isfile(path):
         raise RuleError(f"{path}: no such file")
     layout = db.Layout()
@@ -80,6 +80,11 @@ def load(path, top_name):
         layout.read(path)
     except RuntimeError as error:
         raise RuleError(f"{path}: not a readable layout ({str(error).splitlines()[0]})")
+    return layout
+
+
+def load(path, top_name):
+    layout = read_layout(path)
     top = layout.cell(top_name)
     if top is None:
         names = ", ".join(sorted(cell.name for cell in layout.top_cells())) or "none"
@@ -211,13 +216,7 @@ def wide_spacing(layout, top):
 # an odd column's BL where the array's BLB is.
 
 def only_top(path):
-    if not os.path.isfile(path):
-        raise RuleError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RuleError(f"{path}: not a readable layout ({str(error).splitlines()[0]})")
+    layout = read_layout(path)
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(sorted(cell.name for cell in tops)) or "none"
