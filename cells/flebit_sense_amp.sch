@@ -104,13 +104,13 @@ C {lab_pin.sym} 2820 -230 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 2820 -170 0 0 {name=l51 lab=state}
 C {lab_pin.sym} 2820 -200 0 0 {name=l52 lab=VDD}
 T {hold PMOS: minimum width, it only holds state} 2860 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 320 0 0 {name=MSETN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 320 0 0 {name=MSETN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 320 0 0 {name=l53 lab=set_n}
 C {lab_pin.sym} 2260 290 0 0 {name=l54 lab=set_mid}
 C {lab_pin.sym} 2260 350 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 2260 320 0 0 {name=l56 lab=VSS}
 T {set_n at the foot, so its gate load is the same in either state. Its width must equal MCLRN1, an unequal load on set_n and clear_n shifted the offset by 9 mV} 2300 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 60 0 0 {name=MSETN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 60 0 0 {name=MSETN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 60 0 0 {name=l57 lab=state_n}
 C {lab_pin.sym} 2260 30 0 0 {name=l58 lab=state}
 C {lab_pin.sym} 2260 90 0 0 {name=l59 lab=set_mid}
@@ -134,19 +134,19 @@ C {lab_pin.sym} 4500 -230 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 4500 -170 0 0 {name=l71 lab=state_n}
 C {lab_pin.sym} 4500 -200 0 0 {name=l72 lab=VDD}
 T {reset PMOS: minimum width, RST_N is held long} 4540 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 580 0 0 {name=MCLRN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 580 0 0 {name=MCLRN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 580 0 0 {name=l73 lab=clear_n}
 C {lab_pin.sym} 3380 550 0 0 {name=l74 lab=clear_mid1}
 C {lab_pin.sym} 3380 610 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 3380 580 0 0 {name=l76 lab=VSS}
 T {clear_n at the foot, matched to MSETN1} 3420 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 320 0 0 {name=MCLRN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 320 0 0 {name=MCLRN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 320 0 0 {name=l77 lab=state}
 C {lab_pin.sym} 3380 290 0 0 {name=l78 lab=clear_mid2}
 C {lab_pin.sym} 3380 350 0 0 {name=l79 lab=clear_mid1}
 C {lab_pin.sym} 3380 320 0 0 {name=l80 lab=VSS}
-T {clear stack: 0.6 um like the foot, the three in series pull state_n down, which took 206 ps at ss at 0.3 um} 3420 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 60 0 0 {name=MCLRN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clear stack: same width as the foot} 3420 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 60 0 0 {name=MCLRN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 60 0 0 {name=l81 lab=RST_N}
 C {lab_pin.sym} 3380 30 0 0 {name=l82 lab=state_n}
 C {lab_pin.sym} 3380 90 0 0 {name=l83 lab=clear_mid2}

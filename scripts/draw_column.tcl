@@ -431,8 +431,8 @@ via1 [expr {$pitch - 0.82}] $cross_b y x
 rect m1 [expr {$pitch - 1.03}] [expr {$cross_b - 0.145}] [expr {$pitch - 0.715}] [expr {$cross_b + 0.145}]
 rect m2 0.675 [expr {$cross_a - 0.10}] [expr {$pitch - 0.305}] [expr {$cross_a + 0.10}]
 rect m2 0.305 [expr {$cross_b - 0.10}] [expr {$pitch - 0.675}] [expr {$cross_b + 0.10}]
-via1 [expr {$pitch - 0.45}] $cross_a y x
-via1 0.45 $cross_b y x
+via1 [expr {$pitch - 0.27}] $cross_a y x
+via1 0.27 $cross_b y x
 
 # VSS shields outside the pair of lines, so that each line sees a shield on
 # one side and its partner on the other, not the NMOS latch or the PMOS latch
@@ -459,10 +459,11 @@ rect m1 1.56 [expr {$platch + 0.02}] 1.72 [expr {$platch_top - 0.02}]
 rect pdc 1.56 [expr {$platch + 0.07}] 1.72 [expr {$platch_top - 0.07}]
 
 # set_n and clear_n on Metal1 along the outer edges, from the NMOS latch up
-# to the PMOS latch, then inward over it to their reset devices' necks
-pair m1 0.37 [expr {$nlatch_top - 0.05}] 0.53 $cross_b
-pair m1 0.19 [expr {$cross_b - 0.08}] 0.53 [expr {$cross_b + 0.08}]
-pair m1 0.19 [expr {$cross_b - 0.08}] 0.35 [expr {$platch + 0.10}]
+# to the PMOS latch, then inward over it to their reset devices' necks. The
+# edge runs stand outside the partner's gate line, because over it they
+# coupled set_n to clear_n.
+pair m1 0.165 [expr {$nlatch_top - 0.05}] 0.53 [expr {$nlatch_top + 0.11}]
+pair m1 0.165 [expr {$nlatch_top - 0.05}] 0.375 [expr {$platch + 0.10}]
 pair m1 0.19 [expr {$platch_top - 0.18}] 0.89 [expr {$platch_top - 0.02}]
 pair m1 0.73 [expr {$platch_top - 0.18}] 0.89 [expr {$heads + 0.28}]
 
@@ -525,7 +526,7 @@ set sr_contact [expr {$heads_top + 0.26}]
 set sr_p       [expr {$sr_contact + 0.32}]
 set sr_p_top   [expr {$sr_p + 0.60}]
 set sr_n       [expr {$sr_p_top + 0.80}]
-set sr_n_top   [expr {$sr_n + 0.60}]
+set sr_n_top   [expr {$sr_n + 0.30}]
 
 # set_n and clear_n from the outer edges to the inner gate lines
 pair m1 0.73 [expr {$heads + 0.02}] 0.89 [expr {$sr_contact + 0.08}]
@@ -579,15 +580,15 @@ rect m1 2.07 [expr {$sr_p + 0.25}] 2.23 [expr {$step + 0.30}]
 rect m1 2.07 [expr {$step + 0.14}] 2.85 [expr {$step + 0.30}]
 rect m1 2.69 [expr {$step + 0.14}] 2.85 [expr {$sr_n + 0.10}]
 
-# NMOS row W 0.6: state, MSETN2, set_mid, MSETN1, VSS, MCLRN1, clear_mid1,
-# MCLRN2, clear_mid2, MCLRN3, state_n. At 0.3 the fall of state_n through
-# the three in series took 206 ps at ss on the extracted column. The feet on
-# set_n and clear_n are equal, because unequal loads on the two shifted the
-# offset by 9 mV, and set_mid is too short for a step to a narrower MSETN2.
+# NMOS row W 0.3: state, MSETN2, set_mid, MSETN1, VSS, MCLRN1, clear_mid1,
+# MCLRN2, clear_mid2, MCLRN3, state_n. The feet on set_n and clear_n are
+# equal, because unequal loads on the two shifted the offset by 9 mV. At 0.6
+# the row took 130 ps off the read at ss, but its feet delayed the
+# StrongARM's decision by 3 ps, which the phase to precharge cannot spare.
 rect ndiff 0.67 $sr_n 2.92 $sr_n_top
 rect poly 2.45 [expr {$sr_n - 0.18}] 2.58 [expr {$sr_n_top + 1.15}]
 foreach x {0.82 1.64 2.77} {
-    strip_contact ndc $x [expr {$sr_n + 0.07}] [expr {$sr_n_top - 0.07}]
+    strip_contact ndc $x [expr {$sr_n + 0.07}] [expr {$sr_n + 0.23}]
 }
 
 # VSS of the NMOS row on a rail over it, joined to the edge tracks
