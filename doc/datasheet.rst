@@ -408,8 +408,10 @@ The drawn column is judged on its extracted netlist by its own configuration
 (run N1) and 10.94 mV over 300 (run N7), against 11.85 and 11.08 mV on the
 schematic. A sigma of 30 samples moves by some 13 % from one set of draws to
 another, and the extracted netlist hands the draws to its devices in an order
-of its own, so the 300-sample figures are the ones to compare. The extracted
-column's offset without mismatch is -0.08 mV at tt (run N4).
+of its own, so the 300-sample figures are the ones to compare. With the
+0.6 um set and clear PMOS of design failure 5.8 the sigma over 30 samples is
+10.63 mV (run Y8), and 300 samples were not run on that column. The
+extracted column's offset without mismatch is -0.23 mV at tt (run Y5).
 
 8 Area
 ------
@@ -433,11 +435,11 @@ so the macro's total area is not given.
      - 53.1 x 29.4 um
      - 1561.1 um2
    * - Column periphery, one column at the bitcell's pitch
-     - 3.28 x 26.31 um
-     - 86.3 um2
+     - 3.28 x 26.61 um
+     - 87.3 um2
    * - Row of 16 columns above the precharge row
-     - 52.48 x 26.31 um
-     - 1380.7 um2
+     - 52.48 x 26.61 um
+     - 1396.5 um2
    * - Controller core, 84 cells at 44 % utilisation (routed die of the
        stock flow 101.3 x 101.3 um)
      - 65.0 x 65.0 um
@@ -466,7 +468,7 @@ row 1 turned 180 degrees about the quad's centre, which carries every BL net
 onto its BLB partner. The latch and reset devices are mirrored about the
 column's centre line, and VSS shields keep the two cross-coupling lines and
 the two far gate straps off the blocks on either side. The extracted wiring of
-each pair of nodes is given below (run N1).
+each pair of nodes is given below (run Y5).
 
 .. list-table::
    :header-rows: 1
@@ -478,21 +480,66 @@ each pair of nodes is given below (run N1).
      - Difference
    * - BL, BLB
      - 5.820 fF
-     - 5.808 fF
+     - 5.807 fF
      - 0.22 %
    * - drain_bl, drain_blb
-     - 4.269 fF
-     - 4.269 fF
-     - 0.01 %
+     - 4.270 fF
+     - 4.270 fF
+     - 0.00 %
    * - set_n, clear_n
-     - 2.360 fF
-     - 2.348 fF
-     - 0.53 %
+     - 2.347 fF
+     - 2.335 fF
+     - 0.51 %
 
-The column carries 38.99 fF of extracted wiring in all. The wiring slows the
-read from SAE to Q to 0.58 ns at tt, against 0.47 ns on the schematic (runs
-N3 and N4). The pitch changed no device size. It forced the layout choices
-listed below.
+The column carries 38.56 fF of extracted wiring in all, of which 2.24 fF is
+on state_n and 0.99 fF on state. The SR latch's set and clear PMOS (MSETP1
+and MCLRP1) are 0.6 um wide, so that the wiring of state costs less of the
+read (design failure 5.8). The read from SAE to Q in the sense bench takes
+0.556 ns at tt and 0.969 ns at ss, 1.08 V and -40 C on the extracted column
+(run Y5), against 0.47 ns at tt (run N3) and 0.801 ns at ss (run Y1) on the
+schematic column with 0.3 um set and clear PMOS. The offset without mismatch
+is -0.23 mV at tt (run Y5).
+
+The whole macro with the extracted array and the extracted column gives the
+read figures below at -40 C (runs Y6 and Y7), where clock to Q and the
+sense decision are at their worst. The 85 C points were not run on this
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss, 1.08 V
+     - ff, 1.32 V
+     - Row limit
+   * - Falling CLK to Q, slowest bit
+     - 1.434 ns
+     - 0.554 ns
+     - at most 1.5 ns
+   * - Sense decision ahead of precharge
+     - 0.202 ns
+     - 0.225 ns
+     - at least 0.2 ns
+   * - Rising CLK to 100 mV split on row 15
+     - 1.812 ns
+     - 0.845 ns
+     - at most 3 ns
+   * - Bitline overshoot
+     - 24.6 mV
+     - 29.9 mV
+     - at most 100 mV
+   * - Bitline kick at sense reset
+     - 26.5 mV
+     - 38.9 mV
+     - at most 100 mV
+
+The sense decision at ss comes within 0.5 ps of that of the column drawn
+before design failure 5.8 (0.2024 ns, run X1), because the set and clear
+PMOS that speed the SR latch add load to set_n and clear_n, which the edge
+runs of design failure 5.10 take off again.
+
+The pitch forced the layout choices listed below.
 
 .. list-table::
    :header-rows: 1
@@ -585,8 +632,8 @@ named under each.
 
 .. figure:: flebit_column.png
 
-   Drawn column periphery, 3.28 x 26.31 um, write driver at the bottom and
-   data inverter at the top, run N6.
+   Drawn column periphery, 3.28 x 26.61 um, write driver at the bottom and
+   data inverter at the top, run Y9.
 
 11 Runs
 -------
@@ -667,3 +714,40 @@ commit.
      - ``signoff sim signoff/flebit_column.toml sense --corner fs --samples
        300 -j 2``
      - commit e057186, extracted column
+   * - Y1
+     - ``signoff sim signoff/flebit_column.toml sense --corner ss --samples
+       0``, on the extracted column and, through a copy of the configuration
+       without the layout key, on the schematic; a copy of the sense deck that
+       records the 50 % crossing of each stage, run by ngspice on both
+       netlists, on copies with the wiring capacitors of one group of nets
+       removed and on a copy of the layout with one strap erased
+     - commit 70e526e
+   * - Y2
+     - ``signoff sim signoff/flebit.toml bitline --corner ss -j 2``
+     - commit f917c55, extracted column
+   * - Y3
+     - ``signoff sim signoff/flebit_column.toml sense --samples 0`` at ss and
+       tt, and the stage-crossing copy of the sense deck on its netlist with
+       single capacitors removed or device widths changed
+     - commit f917c55, extracted column
+   * - Y4
+     - ``signoff run signoff/flebit_column.toml -j 2``
+     - commit f917c55, extracted column
+   * - Y5
+     - ``signoff sim signoff/flebit_column.toml sense --samples 0`` at ss and
+       tt
+     - commit a597219, extracted column
+   * - Y6
+     - ``signoff sim signoff/flebit.toml bitline --corner ss --at temp=-40 --at
+       vdd=1.08``
+     - commit a597219, extracted column
+   * - Y7
+     - ``signoff sim signoff/flebit.toml bitline --corner ff --at temp=-40``
+     - commit a597219, extracted column
+   * - Y8
+     - ``signoff run signoff/flebit_column.toml -j 2``
+     - commit a597219, extracted column
+   * - Y9
+     - ``scripts/layout_views.py --cell flebit_column``, the column's line of
+       ``make views``
+     - commit a597219

@@ -401,3 +401,45 @@ of sign-off run A in the README where that run covers them.
     cannot be narrower than 0.3 um and still hold a contact. The fault now
     draws one row of the quad at 0.3 um a finger, 0.6 um a side in two
     fingers, the schematic likewise, and gives 16.61 mV (run N1).
+
+5.8 Read slowed by the wiring of the SR latch
+    On the extracted column the macro's slowest read took 1.469 ns from the
+    falling clock to Q at ss, 1.08 V and -40 C against the 1.5 ns limit
+    (run X1, 1.199 ns on the schematic column in run L1), and the sense
+    bench resolved in 1.011 ns at ss against 0.801 ns on the schematic (run
+    Y1). A copy of the sense deck that records the 50 % crossing of every
+    stage split the 217 ps between them as 105 ps in the StrongARM's
+    decision, 21 ps in the rise of state, 53 ps in the fall of state_n and
+    37 ps in the Q buffer.
+    Removing the wiring capacitors of one group of nets at a time won back
+    161 ps on state and state_n (3.3 fF), 98 ps on the two drains (8.5 fF),
+    65 ps on set_n and clear_n (4.7 fF), 23 ps on the tail and 12 ps on Q
+    (run Y1). The SR latch, driven by 0.3 um devices, lost most for each
+    femtofarad of wiring.
+    Widening MSETP1, MCLRP1 and the whole NMOS row of the SR latch to 0.6 um
+    brought the sense bench to 0.888 ns at ss (run Y3) and the macro to
+    1.356 ns from clock to Q, but the feet of the NMOS row on set_n and
+    clear_n delayed the StrongARM's decision by 4 ps, and
+    phase_sense_decided_ss fell to 0.198 ns against its 0.2 ns minimum
+    (run Y2). The NMOS row could not keep narrow feet under a wide stack,
+    because the diffusion gaps between its gates (0.18 um) are too short for
+    a step that Act.c allows. The NMOS row is back at 0.3 um, and MSETP1 and
+    MCLRP1 stay at 0.6 um, which delay the decision by 1.8 ps. With the
+    changes of 5.9 and 5.10 the decision takes as long as in run Y1, and the
+    sense bench resolves in 0.969 ns at ss and 0.556 ns at tt (run Y5).
+
+5.9 VDD_SENSE strap over state_n
+    Of the two Metal3 straps that joined the Q buffer's VDD_SENSE rail to
+    the rail over the PMOS latch, the right one ran above the state_n wiring
+    from the SR latch's PMOS row to the cross-coupling line. Erasing it from
+    a copy of the layout took 0.165 fF off state_n and 7.6 ps off the read
+    at ss (run Y1). The left strap now joins the two rails alone.
+
+5.10 set_n and clear_n over the partner's gate line
+    From the NMOS latch to the cross-coupling lines, the Metal1 of set_n ran
+    over the poly of clear_n's gate line, where it steps out to the PMOS
+    latch, and clear_n over set_n's likewise. The two nodes coupled
+    0.588 fF to each other, and removing that capacitor alone took 18 ps off
+    the decision at ss (run Y3). The edge runs now stand 0.085 um outside the
+    gate lines, with the vias to the cross-coupling lines moved out to
+    0.27 um from the edges, and the coupling is 0.524 fF (run Y5).

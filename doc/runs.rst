@@ -1523,7 +1523,34 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - N7
      - ``signoff sim signoff/flebit_column.toml sense --corner fs --samples 300 -j 2``
      - commit e057186, extracted column
+   * - Y1
+     - ``signoff sim signoff/flebit_column.toml sense --corner ss --samples 0``, on the extracted column and, through a copy of the configuration without the layout key, on the schematic; a copy of the sense deck that records the 50 % crossing of each stage, run by ngspice on both netlists, on copies with the wiring capacitors of one group of nets removed and on a copy of the layout with one strap erased
+     - commit 70e526e
+   * - Y2
+     - ``signoff sim signoff/flebit.toml bitline --corner ss -j 2``
+     - commit f917c55, extracted column
+   * - Y3
+     - ``signoff sim signoff/flebit_column.toml sense --samples 0`` at ss and tt, and the stage-crossing copy of the sense deck on its netlist with single capacitors removed or device widths changed
+     - commit f917c55, extracted column
+   * - Y4
+     - ``signoff run signoff/flebit_column.toml -j 2``
+     - commit f917c55, extracted column
+   * - Y5
+     - ``signoff sim signoff/flebit_column.toml sense --samples 0`` at ss and tt
+     - commit a597219, extracted column
+   * - Y6
+     - ``signoff sim signoff/flebit.toml bitline --corner ss --at temp=-40 --at vdd=1.08``
+     - commit a597219, extracted column
+   * - Y7
+     - ``signoff sim signoff/flebit.toml bitline --corner ff --at temp=-40``
+     - commit a597219, extracted column
+   * - Y8
+     - ``signoff run signoff/flebit_column.toml -j 2``
+     - commit a597219, extracted column
+   * - Y9
+     - ``scripts/layout_views.py --cell flebit_column``, the column's line of ``make views``
+     - commit a597219
 
 Runs E3 to E10 were made on 2026-12-25, and runs J1 to J14 on 2026-12-25 between 18:56 and 22:33 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
-Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC, runs S0 to S3 between 09:40 and 10:20 UTC and runs W0 to W2 between 09:40 and 10:35 UTC. Runs N1 to N7 were made on 2026-12-26 between 10:20 and 11:30 UTC with two simulations at a time on six cores shared with two other sessions. Run N1 took 3.8 minutes of wall time and 443 CPU s (user plus system), of which the narrow-pair fault took 104 s of wall time. The corner crossings are recorded with their own runs in the crossings document.
+Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC, runs S0 to S3 between 09:40 and 10:20 UTC and runs W0 to W2 between 09:40 and 10:35 UTC. Runs N1 to N7 were made on 2026-12-26 between 10:20 and 11:30 UTC with two simulations at a time on six cores shared with two other sessions. Run N1 took 3.8 minutes of wall time and 443 CPU s (user plus system), of which the narrow-pair fault took 104 s of wall time. Runs Y1 to Y9 were made on 2026-12-26 between 11:42 and 12:30 UTC with at most three simulations at a time on six cores. The corner crossings are recorded with their own runs in the crossings document.
