@@ -583,7 +583,7 @@ rect m1 2.69 [expr {$step + 0.14}] 2.85 [expr {$sr_n + 0.10}]
 # NMOS row W 0.3: state, MSETN2, set_mid, MSETN1, VSS, MCLRN1, clear_mid1,
 # MCLRN2, clear_mid2, MCLRN3, state_n. The feet on set_n and clear_n are
 # equal, because unequal loads on the two shifted the offset by 9 mV. At 0.6
-# the row took 130 ps off the read at ss, but its feet delayed the
+# the row took 81 ps off the read at ss, but its feet delayed the
 # StrongARM's decision by 3 ps, which the phase to precharge cannot spare.
 rect ndiff 0.67 $sr_n 2.92 $sr_n_top
 rect poly 2.45 [expr {$sr_n - 0.18}] 2.58 [expr {$sr_n_top + 1.15}]
