@@ -301,8 +301,9 @@ named in the runs and studies document, section 12.
      - The array script moves to Magic with the same cells and floorplan.
      - Run S1: the array's configuration on the Magic layout of
        scripts/draw_array.tcl, with zero DRC errors, an LVS match, the
-       figures of the KLayout layout and the planted tie fault caught. The
-       undrawn column stands in the pending list.
+       figures of the KLayout layout and the planted tie fault caught, and
+       the same configuration in CI in run L3. The column is drawn by
+       scripts/draw_column.tcl, and no Python script draws layout.
    * - R21
      - Once the column takes its layout key, faults that patch only the
        xschem leaf change nothing that a bench simulates, and the layout
@@ -311,9 +312,13 @@ named in the runs and studies document, section 12.
      - Each circuit fault patches the layout script and the schematic
        together, and the narrow input pair aims at the column's own
        offset row.
-     - Not covered yet. While the column has no layout, the leaf is what
-       every bench simulates, and both circuit faults were caught on it in
-       run L1.
+     - Runs L3 and L4: the narrow pair, which patches scripts/draw_column.tcl and
+       the xschem leaf, caught by column_sense_offset in the column's
+       configuration (24.6 mV); the latch length, patched the same way,
+       caught by model_sense_offset_fs, which the macro judges on the
+       column's schematic while the column stands in the pending list
+       (column_in_macro); the dropped ties, which patch
+       scripts/draw_array.tcl, caught by LVS.
    * - R22
      - The first CPU budget added up to 12,800 CPU s against 12,600, had no
        line for the build, the tests or the column's configuration, and
@@ -342,4 +347,5 @@ named in the runs and studies document, section 12.
      - low
      - The column row mirrors its odd columns, and the layout rule script
        counts the columns whose bitlines miss the array's.
-     - Not covered yet, since the column is not drawn.
+     - column_bitline_landing in the column's configuration, 0 columns in
+       runs N1 and L3; its test counts 8 on a row tiled by plain steps.

@@ -1536,6 +1536,15 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - N7
      - ``signoff sim signoff/flebit_column.toml sense --corner fs --samples 300 -j 2``
      - commit e057186, extracted column
+   * - X1
+     - ``signoff sim signoff/flebit.toml bitline -j 6``, every corner and temperature end
+     - commit 70e526e, extracted array and column before design failures 5.8 to 5.10
+   * - X2
+     - ``signoff sim signoff/flebit.toml pattern --corner ss -j 1``, on two cores shared with the runs Y
+     - commit 70e526e, extracted array and column before design failures 5.8 to 5.10
+   * - X3
+     - ngspice on the ss pattern deck of X2 and of L2 cut to 200 ns, side by side on a core each, stopped after 4 minutes
+     - decks of runs X2 and L2
    * - Y1
      - ``signoff sim signoff/flebit_column.toml sense --corner ss --samples 0``, on the extracted column and, through a copy of the configuration without the layout key, on the schematic; a copy of the sense deck that records the 50 % crossing of each stage, run by ngspice on both netlists, on copies with the wiring capacitors of one group of nets removed and on a copy of the layout with one strap erased
      - commit 70e526e
@@ -1566,4 +1575,4 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
 
 Runs E3 to E10 were made on 2026-12-25, and runs J1 to J14 on 2026-12-25 between 18:56 and 22:33 UTC. Runs F2 to F5 were made on 2026-12-25 between 12:31 and 13:07 UTC. Run F2 took 3.5 s of wall time, F3 12.5 minutes, F4 10.2 minutes and F5 13.6 minutes, each on one core.
 
-Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC, runs S0 to S3 between 09:40 and 10:20 UTC and runs W0 to W2 between 09:40 and 10:35 UTC. Runs N1 to N7 were made on 2026-12-26 between 10:20 and 11:30 UTC with two simulations at a time on six cores shared with two other sessions. Run N1 took 3.8 minutes of wall time and 443 CPU s (user plus system), of which the narrow-pair fault took 104 s of wall time. Runs Y1 to Y9 were made on 2026-12-26 between 11:42 and 12:30 UTC with at most three simulations at a time on six cores. The corner crossings are recorded with their own runs in the crossings document.
+Runs K0 to K20 were made on 2026-12-26 between 03:40 and 08:30 UTC, runs S0 to S3 between 09:40 and 10:20 UTC and runs W0 to W2 between 09:40 and 10:35 UTC. Runs N1 to N7 were made on 2026-12-26 between 10:20 and 11:30 UTC with two simulations at a time on six cores shared with two other sessions. Run N1 took 3.8 minutes of wall time and 443 CPU s (user plus system), of which the narrow-pair fault took 104 s of wall time. Runs Y1 to Y9 were made on 2026-12-26 between 11:42 and 12:30 UTC with at most three simulations at a time on six cores. Runs X1 and X2 were made between 11:30 and 12:24 UTC. The ss run of X2 took 27.5 minutes on a core beside the runs Y, against 17.3 minutes in run L2. A 200 ns cut of the same ss deck, run with the extracted column and with the schematic one side by side on a core each (run X3), had reached 105 and 110 ns after the same 4 minutes when it was stopped, so the extracted column does not explain that time. The corner crossings are recorded with their own runs in the crossings document.

@@ -32,7 +32,16 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
                                        Q[15:0]
 ```
 
-The controller is synthesised from SystemVerilog onto the kit's standard cells and routed by the kit's stock OpenROAD flow. The array and its precharge row are drawn in Magic, and the whole-macro testbenches simulate the array extracted from that layout with the routed controller and its extracted wire loads. The decoder and the 16 columns are simulated as schematics.
+The controller is synthesised from SystemVerilog onto the kit's standard cells and routed by the kit's stock OpenROAD flow. The array with its precharge row and the column periphery (the write driver and sense amplifier of each column, tiled 16 times) are drawn in Magic. The whole-macro testbenches simulate the array extracted from its layout with the routed controller and its extracted wire loads, and the column's own configuration judges the column extracted from its layout. The macro's testbenches still simulate the column's schematic, because on the extracted column the read energy is 2.17 pJ against its 2 pJ limit (run L3, pending item column_in_macro). The decoder is simulated as a schematic.
+
+The drawn blocks have the sizes below (runs S1 and Y8). The decoder is not drawn yet, so the macro's area is not given. The array and one column are shown in `doc/flebit_array.png` and `doc/flebit_column.png`.
+
+| Block | Size | Area |
+|---|---|---|
+| bitcell | 3.28 x 1.50 um | 4.92 um2 |
+| array with two tap rows and the precharge row | 53.1 x 29.4 um | 1561.1 um2 |
+| flebit_column, one column at the bitcell's pitch | 3.28 x 26.61 um | 87.3 um2 |
+| row of 16 columns above the precharge row | 52.48 x 26.61 um | 1396.5 um2 |
 
 ## 2 Results
 
