@@ -18,8 +18,10 @@ driver and sense amplifier. The write driver and sense amplifier of a column
 are one block (flebit_column), with a supply pin for each of the two. The
 controller is built from kit standard cells and routed by the kit's stock
 OpenROAD flow. The cell array with its precharge row and the column periphery
-are drawn in Magic (section 8.1), and every figure marked "extracted" was
-simulated on the netlists extracted from those layouts. The array is drawn in
+are drawn in Magic (section 8.1). Every figure marked "extracted" was
+simulated on the array extracted from its layout, with the column's
+schematic, since the extracted column's read energy is over its limit
+(section 9). The column's own figures come from its extracted layout. The array is drawn in
 Magic since run S1. The figures of run L1 come from the KLayout drawing that
 it replaced, which has the same devices, pitches and ports and the same
 707.7 fF of extracted wiring.
@@ -568,8 +570,9 @@ The pitch forced the layout choices listed below.
 -----------------
 
 Every row of the specification and every own row was met in run L1, and the
-two stretch rows as well. Three aims of the project stand open in the pending
-list, which CI prints.
+two stretch rows as well, with the column's schematic in the macro. On the
+extracted column the macro missed read_energy (run L3), so the macro keeps the
+schematic and four items stand open in the pending list, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -592,6 +595,12 @@ list, which CI prints.
        late at ss against a 10 ps reference (run K16)
      - 10 ps. The settings that meet it cost at least 1.43 times the run,
        and the timing rows are judged by testbenches at reltol 1e-4.
+   * - column_in_macro
+     - 2.171 pJ per read at tt on the extracted column (run L3); the sense
+       decision 0.2019 ns ahead of precharge at ss, 1.08 V, -40 C
+     - read_energy at most 2 pJ on the extracted column, with margin on the
+       sense decision. The column's wiring (38.6 fF) costs the sense
+       amplifiers 0.16 pJ a read and the controller 0.05 pJ.
 
 10 Curves
 ---------

@@ -1224,6 +1224,36 @@ minutes) of wall time and 15,169 CPU s (15,045 user and 124 system). That is
 above the goal of 12,600 CPU s, which at two cores in parallel would take
 about 6,300 s.
 
+Run L3 was ``.ci/run`` on a clean clone of commit 41361e8 beside a copy of
+the shared folder, with an empty HOME, under ``/usr/bin/time -v`` on 8 cores,
+from 12:33 to 13:16 UTC on 2026-12-26, with the array drawn in Magic and
+every testbench of the macro on the extracted column. ``signoff/flebit_array.toml``
+and ``signoff/flebit_column.toml`` passed, the latter with column_sense_offset
+at 10.63 mV, LU.b at 9.23 um, no wide-metal place, every column landing on
+the array's bitlines and the narrow-pair fault caught at 24.58 mV.
+``signoff/flebit.toml`` failed two rows. read_energy came to 2.171 pJ at tt
+against its limit of 2 pJ (1.834 pJ in L2): the sense amplifiers drew 0.901
+pJ against 0.741 pJ and the controller 0.652 pJ against 0.599 pJ. The model
+block bench at fs ran past its 4-minute limit, which run L1 had set, so
+model_sense_offset_fs gave no value and the latch fault could catch nothing.
+Every other row was met: the split 1.972 ns at ss and 85 C, clock to Q
+1.434 ns and the sense decision 0.2019 ns ahead of precharge at ss, 1.08 V
+and -40 C, sense_offset 9.02 mV and sense_offset_q1 8.98 mV at fs, and
+model_sense_offset -0.20 mV at tt (-1.15 mV on the schematic column in L2).
+The run took 2571 s (42.8 minutes) of wall time and 16,947 CPU s (16,813
+user and 134 system). The macro's configuration now simulates the column's
+schematic, and the extracted column stands in the pending list as
+column_in_macro. The waveforms of run Y6's deck at ss, 1.08 V and -40 C on
+the extracted column were written and read (run Z3): every bitline stays
+within 44.6 mV above VDD and 119 mV below VSS, the deepest dip at SAE's rise
+in a read, the two wordlines used, SAE, PRE_B and WEN_COL within 33 mV of
+their rails, Q switches rail to rail on each read, and from cycle to cycle
+the bitlines' highest points lie between 22 and 45 mV above VDD and the
+lowest of each read between -72 and -119 mV, with no drift from one read to
+the next. The printed q_margin_ns, which no row judges,
+is -0.235 ns there: the slowest Q crosses VDD/2 0.235 ns after precharge
+turns back on, and the SR latch holds it.
+
 
 12 Runs
 -------
@@ -1494,6 +1524,18 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - L2
      - ``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` on a clean clone with an empty HOME, 2 cores
      - commit cf447fe
+   * - L3
+     - ``.ci/run`` on a clean clone beside a copy of the shared folder with an empty HOME, under ``/usr/bin/time -v``, 8 cores
+     - commit 41361e8, macro on the extracted column
+   * - L4
+     - the same
+     - commit e52198d, macro on the column's schematic
+   * - Z1
+     - ``signoff sim signoff/flebit.toml model_blocks --corner fs -j 1`` on 8 idle cores, timed by ``/usr/bin/time``
+     - commit e52198d
+   * - Z3
+     - ngspice on the deck of run Y6 at ss, 1.08 V, -40 C with every bitline, wordline, SAE, PRE_B, WEN_COL and Q written, and their plot
+     - commit a6401c6, extracted column
    * - S0
      - ``signoff run signoff/flebit_array.toml``
      - commit 424ca43, array drawn through KLayout's Python module
