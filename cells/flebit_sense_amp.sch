@@ -92,12 +92,12 @@ C {lab_pin.sym} 1700 30 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1700 90 0 0 {name=l43 lab=drain_blb}
 C {lab_pin.sym} 1700 60 0 0 {name=l44 lab=VDD}
 T {reset: matched to MRSTDL} 1740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -200 0 0 {name=MSETP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -200 0 0 {name=MSETP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -200 0 0 {name=l45 lab=set_n}
 C {lab_pin.sym} 2260 -230 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 2260 -170 0 0 {name=l47 lab=state}
 C {lab_pin.sym} 2260 -200 0 0 {name=l48 lab=VDD}
-T {set PMOS: at 0.3 um the rise of state took 196 ps at ss on the extracted column} 2300 -210 0 0 0.2 0.2 {}
+T {set PMOS: the rise of state is the slowest step to Q at ss} 2300 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=MSETP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2780 -200 0 0 {name=l49 lab=state_n}
 C {lab_pin.sym} 2820 -230 0 0 {name=l50 lab=VDD}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 2260 30 0 0 {name=l58 lab=state}
 C {lab_pin.sym} 2260 90 0 0 {name=l59 lab=set_mid}
 C {lab_pin.sym} 2260 60 0 0 {name=l60 lab=VSS}
 T {set stack: same width as the foot} 2300 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=MCLRP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -200 0 0 {name=MCLRP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 -200 0 0 {name=l61 lab=clear_n}
 C {lab_pin.sym} 3380 -230 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 3380 -170 0 0 {name=l63 lab=state_n}

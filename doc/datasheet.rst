@@ -437,11 +437,11 @@ so the macro's total area is not given.
      - 53.1 x 29.4 um
      - 1561.1 um2
    * - Column periphery, one column at the bitcell's pitch
-     - 3.28 x 26.61 um
-     - 87.3 um2
+     - 3.28 x 26.31 um
+     - 86.3 um2
    * - Row of 16 columns above the precharge row
-     - 52.48 x 26.61 um
-     - 1396.5 um2
+     - 52.48 x 26.31 um
+     - 1380.7 um2
    * - Controller core, 84 cells at 44 % utilisation (routed die of the
        stock flow 101.3 x 101.3 um)
      - 65.0 x 65.0 um
@@ -449,6 +449,10 @@ so the macro's total area is not given.
 
 8.1 Column layout
 ~~~~~~~~~~~~~~~~~
+
+The column in the repository is its first layout (runs N1 and Z5). The
+changes of design failures 5.8 to 5.10, whose figures are given below with
+their runs Y, were taken back after run L4 (design failure 5.12).
 
 ``scripts/draw_column.tcl`` draws flebit_column in Magic at the bitcell's
 3.28 um pitch. The row of 16 stands above the precharge row with every odd
@@ -596,8 +600,9 @@ schematic and four items stand open in the pending list, which CI prints.
      - 10 ps. The settings that meet it cost at least 1.43 times the run,
        and the timing rows are judged by testbenches at reltol 1e-4.
    * - column_in_macro
-     - 2.171 pJ per read at tt on the extracted column (run L3); the sense
-       decision 0.2019 ns ahead of precharge at ss, 1.08 V, -40 C
+     - 2.171 pJ per read at tt on the extracted column of run L3; the sense
+       decision 0.2024 ns ahead of precharge at ss, 1.08 V, -40 C on the
+       first column layout (run X1)
      - read_energy at most 2 pJ on the extracted column, with margin on the
        sense decision. The column's wiring (38.6 fF) costs the sense
        amplifiers 0.16 pJ a read and the controller 0.05 pJ.

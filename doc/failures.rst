@@ -457,3 +457,13 @@ of sign-off run A in the README where that run covers them.
     configuration simulates the column's schematic until the column is
     redrawn with less switched wiring, and the extracted column stands in
     the pending list.
+
+5.12 Pattern run at ss stopped by the faster SR latch
+    With the 0.6 um set and clear PMOS of 5.8 in the schematic, the pattern
+    run at ss on the column's schematic stopped at 40.9 ns with ngspice's
+    timestep too small at node clk (run L4), where the same deck had passed
+    with the first column (run L2) and on the extracted column (run L3).
+    The changes of 5.8 to 5.10 were taken back, in the schematic and in the
+    layout script together, and the column is its first layout again (run
+    N1). Its read time on the extracted column stands in the pending list
+    with the read energy.

@@ -1254,6 +1254,23 @@ the next. The printed q_margin_ns, which no row judges,
 is -0.235 ns there: the slowest Q crosses VDD/2 0.235 ns after precharge
 turns back on, and the SR latch holds it.
 
+Run L4 was the same on commit e52198d, with the macro on the column's
+schematic, from 13:21 to 13:58 UTC. The array's and the column's
+configurations passed, and every planted fault was caught. In
+``signoff/flebit.toml`` 42 of 43 rows passed. Against run L2, with the 0.6 um
+set and clear PMOS in the schematic, sense_offset moved from 11.85 to
+12.85 mV and sense_offset_q1 from 11.92 to 12.78 mV, the read energy from
+1.834 to 1.851 pJ and clock to Q from 1.199 to 1.181 ns, and the other timed
+figures by 2 ps or less and the bitline excursions by 0.6 mV or less. The pattern
+run at ss stopped at 40.9 ns with ngspice's timestep too small at node clk,
+so function_corners had no value and the configuration failed. It took 2218 s
+(37.0 minutes) of wall time and 14,414 CPU s (14,284 user and 130 system),
+of which the column's configuration took under 2 minutes. The set and clear
+PMOS went back to 0.3 um with the first column layout (design failure 5.12);
+on that state the column's configuration passed again (run Z5) and the
+pattern run at ss was repeated alone (run Z4). No whole CI run was made on
+the final commit in this session.
+
 
 12 Runs
 -------
@@ -1530,6 +1547,12 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - L4
      - the same
      - commit e52198d, macro on the column's schematic
+   * - Z4
+     - ``signoff sim signoff/flebit.toml pattern --corner ss -j 2``
+     - first column layout again, macro on the column's schematic
+   * - Z5
+     - ``signoff run signoff/flebit_column.toml -j 4``
+     - first column layout again
    * - Z1
      - ``signoff sim signoff/flebit.toml model_blocks --corner fs -j 1`` on 8 idle cores, timed by ``/usr/bin/time``
      - commit e52198d

@@ -431,8 +431,8 @@ via1 [expr {$pitch - 0.82}] $cross_b y x
 rect m1 [expr {$pitch - 1.03}] [expr {$cross_b - 0.145}] [expr {$pitch - 0.715}] [expr {$cross_b + 0.145}]
 rect m2 0.675 [expr {$cross_a - 0.10}] [expr {$pitch - 0.305}] [expr {$cross_a + 0.10}]
 rect m2 0.305 [expr {$cross_b - 0.10}] [expr {$pitch - 0.675}] [expr {$cross_b + 0.10}]
-via1 [expr {$pitch - 0.27}] $cross_a y x
-via1 0.27 $cross_b y x
+via1 [expr {$pitch - 0.45}] $cross_a y x
+via1 0.45 $cross_b y x
 
 # VSS shields outside the pair of lines, so that each line sees a shield on
 # one side and its partner on the other, not the NMOS latch or the PMOS latch
@@ -459,11 +459,10 @@ rect m1 1.56 [expr {$platch + 0.02}] 1.72 [expr {$platch_top - 0.02}]
 rect pdc 1.56 [expr {$platch + 0.07}] 1.72 [expr {$platch_top - 0.07}]
 
 # set_n and clear_n on Metal1 along the outer edges, from the NMOS latch up
-# to the PMOS latch, then inward over it to their reset devices' necks. The
-# edge runs stand outside the partner's gate line, because over it they
-# coupled set_n to clear_n.
-pair m1 0.165 [expr {$nlatch_top - 0.05}] 0.53 [expr {$nlatch_top + 0.11}]
-pair m1 0.165 [expr {$nlatch_top - 0.05}] 0.375 [expr {$platch + 0.10}]
+# to the PMOS latch, then inward over it to their reset devices' necks
+pair m1 0.37 [expr {$nlatch_top - 0.05}] 0.53 $cross_b
+pair m1 0.19 [expr {$cross_b - 0.08}] 0.53 [expr {$cross_b + 0.08}]
+pair m1 0.19 [expr {$cross_b - 0.08}] 0.35 [expr {$platch + 0.10}]
 pair m1 0.19 [expr {$platch_top - 0.18}] 0.89 [expr {$platch_top - 0.02}]
 pair m1 0.73 [expr {$platch_top - 0.18}] 0.89 [expr {$heads + 0.28}]
 
@@ -524,7 +523,7 @@ foreach {head riser} {1.32 1.13} {
 
 set sr_contact [expr {$heads_top + 0.26}]
 set sr_p       [expr {$sr_contact + 0.32}]
-set sr_p_top   [expr {$sr_p + 0.60}]
+set sr_p_top   [expr {$sr_p + 0.30}]
 set sr_n       [expr {$sr_p_top + 0.80}]
 set sr_n_top   [expr {$sr_n + 0.30}]
 
@@ -537,18 +536,18 @@ foreach x {1.385 1.895} {
 pair poly 1.32 [expr {$sr_contact - 0.15}] 1.45 [expr {$sr_n_top + 0.18}]
 
 # PMOS row: VDD, MSETP2 (W 0.15 on a neck), state, MSETP1, VDD, MCLRP1,
-# state_n, MCLRP2 (W 0.15 on a neck), VDD. MSETP1 and MCLRP1 are 0.6 wide,
-# since at 0.3 the rise of state took 196 ps at ss on the extracted column,
-# and the keepers 0.15, since they only hold. Each neck is 0.07 clear of its
-# gate on both sides, so the heads stand 0.14 from the gate, not 0.11.
+# state_n, MCLRP2 (W 0.15 on a neck), VDD. MSETP1 and MCLRP1 are 0.3 wide,
+# since the rise of state is the slowest step to Q at ss, and the keepers
+# 0.15, since they only hold. Each neck is 0.07 clear of its gate on both
+# sides, so the heads stand 0.14 from the gate, not 0.11.
 rect nwell -0.20 [expr {$heads_top + 0.31}] [expr {$pitch + 0.20}] [expr {$sr_p_top + 0.31}]
 rect pdiff 0.98 $sr_p 2.30 $sr_p_top
 pair pdiff 0.41 $sr_p 0.71 $sr_p_top
 pair pdiff 0.71 $sr_p 0.98 [expr {$sr_p + 0.15}]
 pair poly 0.78 [expr {$sr_p - 0.18}] 0.91 [expr {$sr_p_top + 0.23}]
-foreach {x top} [list 0.56 [expr {$sr_p + 0.23}] 1.13 [expr {$sr_p_top - 0.07}] 1.64 [expr {$sr_p_top - 0.07}]] {
+foreach x {0.56 1.13 1.64} {
     foreach px [lsort -unique [list $x [expr {$pitch - $x}]]] {
-        strip_contact pdc $px [expr {$sr_p + 0.07}] $top
+        strip_contact pdc $px [expr {$sr_p + 0.07}] [expr {$sr_p + 0.23}]
     }
 }
 
@@ -582,9 +581,7 @@ rect m1 2.69 [expr {$step + 0.14}] 2.85 [expr {$sr_n + 0.10}]
 
 # NMOS row W 0.3: state, MSETN2, set_mid, MSETN1, VSS, MCLRN1, clear_mid1,
 # MCLRN2, clear_mid2, MCLRN3, state_n. The feet on set_n and clear_n are
-# equal, because unequal loads on the two shifted the offset by 9 mV. At 0.6
-# the row took 81 ps off the read at ss, but its feet delayed the
-# StrongARM's decision by 3 ps, which the phase to precharge cannot spare.
+# equal, because unequal loads on the two shifted the offset by 9 mV.
 rect ndiff 0.67 $sr_n 2.92 $sr_n_top
 rect poly 2.45 [expr {$sr_n - 0.18}] 2.58 [expr {$sr_n_top + 1.15}]
 foreach x {0.82 1.64 2.77} {
@@ -674,10 +671,10 @@ rail m2 [expr {$sense_rail - 0.19}] [expr {$sense_rail + 0.19}]
 rect m1 1.56 [expr {$q_p + 0.30}] 1.72 $sense_rail
 via1 $centre $sense_rail y x
 via1 2.50 $q_tap y x
-
-# One strap only, at the left edge, because the right one ran over state_n
-rect m3 0.46 [expr {$sr_p + 0.15}] 0.66 [expr {$sense_rail + 0.145}]
-via2 0.56 $sense_rail x y
+foreach x {0.56 2.72} {
+    rect m3 [expr {$x - 0.10}] [expr {$sr_p + 0.15}] [expr {$x + 0.10}] [expr {$sense_rail + 0.145}]
+    via2 $x $sense_rail x y
+}
 
 # MOUTN W 0.3, which drives 10 fF well within 1 ns at ss, and MNINV W 0.3,
 # half of MPINV, sharing VSS

@@ -34,14 +34,14 @@ The rising clock edge registers the inputs, releases precharge and opens the sel
 
 The controller is synthesised from SystemVerilog onto the kit's standard cells and routed by the kit's stock OpenROAD flow. The array with its precharge row and the column periphery (the write driver and sense amplifier of each column, tiled 16 times) are drawn in Magic. The whole-macro testbenches simulate the array extracted from its layout with the routed controller and its extracted wire loads, and the column's own configuration judges the column extracted from its layout. The macro's testbenches still simulate the column's schematic, because on the extracted column the read energy is 2.17 pJ against its 2 pJ limit (run L3, pending item column_in_macro). The decoder is simulated as a schematic.
 
-The drawn blocks have the sizes below (runs S1 and Y8). The decoder is not drawn yet, so the macro's area is not given. The array and one column are shown in `doc/flebit_array.png` and `doc/flebit_column.png`.
+The drawn blocks have the sizes below (runs S1 and N1). The decoder is not drawn yet, so the macro's area is not given. The array and one column are shown in `doc/flebit_array.png` and `doc/flebit_column.png`.
 
 | Block | Size | Area |
 |---|---|---|
 | bitcell | 3.28 x 1.50 um | 4.92 um2 |
 | array with two tap rows and the precharge row | 53.1 x 29.4 um | 1561.1 um2 |
-| flebit_column, one column at the bitcell's pitch | 3.28 x 26.61 um | 87.3 um2 |
-| row of 16 columns above the precharge row | 52.48 x 26.61 um | 1396.5 um2 |
+| flebit_column, one column at the bitcell's pitch | 3.28 x 26.31 um | 86.3 um2 |
+| row of 16 columns above the precharge row | 52.48 x 26.31 um | 1380.7 um2 |
 
 ## 2 Results
 
@@ -86,6 +86,10 @@ The table gives every row of the specification and the project's own rows as the
 | array_standby_leakage (array configuration) | at most 1 uA | 0.414 uA | ff, 1.32 V, 85 C | met, extracted |
 | latchup_tie_distance (own, array configuration), LU.b | at most 20 um | 12.5 um | drawn array | met |
 | wide_metal_spacing (own, array configuration) | 0 places | 0 | drawn array | met |
+| column_sense_offset (column configuration), sigma of 30 samples | at most 15 mV | 12.47 mV | fs | met, extracted column (runs N1 and Z5) |
+| column_latchup_tie_distance (own, column configuration), LU.b | at most 20 um | 9.23 um | drawn column | met (runs N1 and Z5) |
+| column_wide_metal_spacing (own, column configuration) | 0 places | 0 | drawn column | met (runs N1 and Z5) |
+| column_bitline_landing (own, column configuration), columns whose BL and BLB miss the array's | 0 columns | 0 | row of 16 columns | met (runs N1 and Z5) |
 
 signoff reports the whole-macro rows as "met on the schematic" because the decoder, write drivers and sense amplifiers have no layout. The split and clock to Q are about 3 % shorter than in run I (2.01 and 1.233 ns there) and the sense margin 8 ps smaller (0.288 ns), because the read path testbench now integrates each long read at reltol 1e-4. At run I's tolerance every timed figure of that testbench came out 3 to 4 % late against a tight reference (design failure 4.13). The four planted faults, each a patch applied to a copy, were caught in run L1: the dropped substrate-tie contacts by LVS on the array, the narrowed sense input pair by sense_offset (20.4 to 23.0 mV of sigma), the sense latch NMOS left at 0.13 um by model_sense_offset_fs (-92.7 mV at fs) and the data register without its reset by logic_reset (16 outputs unknown). The items still open are listed in `signoff/pending`, which CI prints: the read energy aim of about 1.6 pJ, the CI time aims below, the pattern testbench's timing against a tight reference, and the column periphery, which is not drawn yet. Since run L1 the array has been drawn in Magic instead of KLayout's Python module, with the same cells, pitches and ports, and its configuration gave the array's figures above again on the new layout (run S1, "flebit runs and studies", section 7).
 
