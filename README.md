@@ -91,7 +91,7 @@ The table gives every row of the specification and the project's own rows as the
 | column_wide_metal_spacing (own, column configuration) | 0 places | 0 | drawn column | met (runs N1 and Z5) |
 | column_bitline_landing (own, column configuration), columns whose BL and BLB miss the array's | 0 columns | 0 | row of 16 columns | met (runs N1 and Z5) |
 
-signoff reports the whole-macro rows as "met on the schematic" because the decoder, write drivers and sense amplifiers have no layout. The split and clock to Q are about 3 % shorter than in run I (2.01 and 1.233 ns there) and the sense margin 8 ps smaller (0.288 ns), because the read path testbench now integrates each long read at reltol 1e-4. At run I's tolerance every timed figure of that testbench came out 3 to 4 % late against a tight reference (design failure 4.13). The four planted faults, each a patch applied to a copy, were caught in run L1: the dropped substrate-tie contacts by LVS on the array, the narrowed sense input pair by sense_offset (20.4 to 23.0 mV of sigma), the sense latch NMOS left at 0.13 um by model_sense_offset_fs (-92.7 mV at fs) and the data register without its reset by logic_reset (16 outputs unknown). The items still open are listed in `signoff/pending`, which CI prints: the read energy aim of about 1.6 pJ, the CI time aims below, the pattern testbench's timing against a tight reference, and the column periphery, which is not drawn yet. Since run L1 the array has been drawn in Magic instead of KLayout's Python module, with the same cells, pitches and ports, and its configuration gave the array's figures above again on the new layout (run S1, "flebit runs and studies", section 7).
+signoff reports the whole-macro rows as "met on the schematic" because the decoder, write drivers and sense amplifiers have no layout. The split and clock to Q are about 3 % shorter than in run I (2.01 and 1.233 ns there) and the sense margin 8 ps smaller (0.288 ns), because the read path testbench now integrates each long read at reltol 1e-4. At run I's tolerance every timed figure of that testbench came out 3 to 4 % late against a tight reference (design failure 4.13). The four planted faults, each a patch applied to a copy, were caught in run L1: the dropped substrate-tie contacts by LVS on the array, the narrowed sense input pair by sense_offset (20.4 to 23.0 mV of sigma), the sense latch NMOS left at 0.13 um by model_sense_offset_fs (-92.7 mV at fs) and the data register without its reset by logic_reset (16 outputs unknown). The items still open are listed in `signoff/pending`, which CI prints: the read energy aim of about 1.6 pJ, the CI time aims below, the pattern testbench's timing against a tight reference, and the extracted column in the macro (column_in_macro), whose read energy was 2.17 pJ against the 2 pJ limit in run L3, so that the macro's testbenches still simulate the column's schematic. Since run L1 the array has been drawn in Magic instead of KLayout's Python module, with the same cells, pitches and ports, and its configuration gave the array's figures above again on the new layout (run S1, "flebit runs and studies", section 7).
 
 ## 3 Set-up
 
@@ -123,7 +123,7 @@ CI has a budget of 17,000 CPU s for the whole of `.ci/run` and a goal of 12,600,
 | planted faults | 4 | 806 |
 | whole of `.ci/run` by `/usr/bin/time` (user plus system) | | 14,584 |
 
-Run L1 took 37.4 minutes of wall time on 8 cores, of which the rows of `signoff/flebit.toml` took 30 minutes and its planted faults 5. The pattern runs take about 18 minutes each, and the one at 0.9 V starts 10 minutes after the other five in signoff's run order. Run L2, the same run on 2 cores (`taskset -c 0,1`), passed in 2 hours 13 minutes of wall time and 15,169 CPU s, over the CI limit of 2 hours, as expected of a run above the CPU goal. Each bench's run limit is 1.5 times its slowest run in L1, rounded up to a whole minute. The aim of 30 minutes and the goal of 12,600 CPU s are not met, and ci_wall_time stands in the pending list with these figures.
+Run L1 took 37.4 minutes of wall time on 8 cores, of which the rows of `signoff/flebit.toml` took 30 minutes and its planted faults 5. The pattern runs take about 18 minutes each, and the one at 0.9 V starts 10 minutes after the other five in signoff's run order. Run L2, the same run on 2 cores (`taskset -c 0,1`), passed in 2 hours 13 minutes of wall time and 15,169 CPU s, over the CI limit of 2 hours, as expected of a run above the CPU goal. Run L4, with the column's configuration added, took 37.0 minutes and 14,414 CPU s on 8 cores, and failed on the pattern run at ss (design failure 5.12); no whole CI run was made on the final commit ("flebit runs and studies", section 11.7). Each bench's run limit is 1.5 times its slowest run in L1, rounded up to a whole minute. The aim of 30 minutes and the goal of 12,600 CPU s are not met, and ci_wall_time stands in the pending list with these figures.
 
 ## 5 Targets outside CI
 
