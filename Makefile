@@ -25,8 +25,8 @@ all: netlists ctrl flow decks layout
 # Leaf cells and array
 # ------------------------------------------------------------------------------
 
-# The benches simulate the column's LVS schematic until the column is drawn, so
-# it is remade with the leaf netlists, which the planted sense faults rebuild.
+# The macro's benches simulate the column's LVS schematic, so it is remade with
+# the leaf netlists, which the planted sense faults rebuild.
 netlists: $(NETLISTS) spice/flebit_array.spice spice/flebit.spice build/layout/flebit_column.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
