@@ -1268,7 +1268,8 @@ so function_corners had no value and the configuration failed. It took 2218 s
 of which the column's configuration took under 2 minutes. The set and clear
 PMOS went back to 0.3 um with the first column layout (design failure 5.12);
 on that state the column's configuration passed again (run Z5) and the
-pattern run at ss was repeated alone (run Z4). No whole CI run was made on
+pattern run at ss was repeated alone and ran to its end with 0 errors in
+18 minutes (run Z4). No whole CI run was made on
 the final commit in this session.
 
 
