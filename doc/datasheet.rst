@@ -602,7 +602,8 @@ schematic and four items stand open in the pending list, which CI prints.
    * - column_in_macro
      - 2.171 pJ per read at tt on the extracted column of run L3; the sense
        decision 0.2024 ns ahead of precharge at ss, 1.08 V, -40 C on the
-       first column layout (run X1)
+       first column layout (run X1); that first layout, the one in the
+       repository, is over the 2 pJ read energy limit as well
      - read_energy at most 2 pJ on the extracted column, with margin on the
        sense decision. The column's wiring (38.6 fF) costs the sense
        amplifiers 0.16 pJ a read and the controller 0.05 pJ.
