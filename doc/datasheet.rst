@@ -591,7 +591,8 @@ schematic and four items stand open in the pending list, which CI prints.
        needs another sense circuit or a replica-timed wordline.
    * - ci_wall_time
      - 37.4 minutes of CI wall time and 14,584 CPU s on 8 cores (run L1;
-       84 minutes in run I)
+       84 minutes in run I); 61.0 minutes and 24,196 CPU s on the slower
+       machine of run L6
      - 30 minutes and 12,600 CPU s. The pattern runs take about 18 minutes
        each (run L1).
    * - pattern_step_accuracy
@@ -654,11 +655,12 @@ named under each.
 -------
 
 Each figure above names one of the runs below. Runs H and L1 are runs of
-``.ci/run`` on a clean clone with an empty HOME, and run S1 is a run of
-``signoff run`` on the array's configuration. The other runs are ``signoff
-sim`` runs of one bench or target, made on 2026-12-25 and 2026-12-26 and
-listed in "flebit runs and studies", section 12, where each names its
-commit.
+``.ci/run`` on a clean clone with an empty HOME, run L6 the same with every
+run limit of the macro's configuration tripled in the clone, and run S1 is
+a run of ``signoff run`` on the array's configuration. The other runs are
+``signoff sim`` runs of one bench or target, made on 2026-12-25 and
+2026-12-26 and listed in "flebit runs and studies", section 12, where each
+names its commit.
 
 .. list-table::
    :header-rows: 1
@@ -673,6 +675,10 @@ commit.
    * - L1
      - ``.ci/run`` on a clean clone, empty HOME
      - commit 0790fad, routed controller, extracted array
+   * - L6
+     - ``.ci/run`` on a clean clone, empty HOME, ``patience = 3`` in the
+       clone's ``signoff/flebit.toml``
+     - commit a560cf0, on the slower machine of 2026-12-27
    * - S1
      - ``signoff run signoff/flebit_array.toml``
      - commit 2c3e556, array drawn in Magic

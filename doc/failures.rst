@@ -331,6 +331,16 @@ of sign-off run A in the README where that run covers them.
     held by fixed levels. Every arc then lies within 0.6 ps of the separate
     blocks (run W2).
 
+4.19 Runs past their limits on a slower CI machine
+    Two CI runs of commit a560cf0 on 2026-12-27, run L5 among them, failed
+    with 16 rows of the macro without a value: four pattern runs passed
+    their 28-minute limit, two bitline runs their 8 minutes and the model
+    bench at tt its 6 minutes. The limits were 1.5 times the slowest runs
+    of L1, and this machine took 300 s for the block bench of run Z1
+    against 189 s (run Z7). With the limits tripled in a clone, the same
+    commit passed in 61.0 minutes and 24,196 CPU s (run L6), and each run
+    limit is now 1.5 times its slowest run there.
+
 5 Layout
 --------
 

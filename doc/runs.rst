@@ -1272,6 +1272,41 @@ pattern run at ss was repeated alone and ran to its end with 0 errors in
 18 minutes (run Z4). No whole CI run was made on
 the final commit in this session.
 
+Run L5 was ``.ci/run`` on a clean clone of commit a560cf0 beside a copy of
+the shared folder, with an empty HOME, under ``/usr/bin/time -v`` on 8 cores,
+from 01:29 to 02:24 UTC on 2026-12-27. The array's and the column's
+configurations passed. ``signoff/flebit.toml`` failed with 16 rows without a
+value, because their runs passed the run limits set in L1: the pattern runs
+at tt, ff, sf and ss (28 minutes), the bitline runs at ss, 85 C, 1.08 V and
+at ff, -40 C (8 minutes) and the model bench at tt (6 minutes). Every row
+that gave a value passed, read_energy at 1.834 pJ, and both planted faults of
+the macro were caught. The pattern run at fs took 27 minutes, against about
+18 in L1. The run took 3604 s (60.1 minutes) of wall time and 23,870 CPU s
+(23,666 user and 205 system). The project's CI on the same commit failed
+after 3650 s, with 23,959 s user and 179 s system for the tests and
+sign-off. On this machine the command of run Z1 took 312.8 s (run Z6) and
+300.2 s on idle cores (run Z7), against Z1's 189 s, so the machine runs a
+simulation about 1.6 times slower than the one of L1.
+
+Run L6 was the same on commit a560cf0 with ``patience = 3`` added to the
+clone's ``signoff/flebit.toml`` alone, so that no run would reach its limit,
+from 03:38 to 04:40 UTC on 2026-12-27. It exited 0 with SIGNOFF PASS on the
+three configurations, 43 of 43 rows of the macro met and every planted fault
+caught, in 3659 s (61.0 minutes) of wall time and 24,196 CPU s (23,996 user
+and 199 system). ``make cpu`` gave the six pattern runs 9,942 s (27 to 29
+minutes each, 29.0 at ss), the eleven bitline runs 4,890 s, the input
+trials 2,883 s, the two sense benches 2,729 s, the cell margins, write
+driver and leakage 1,470 s, the phase runs 923 s, the model bench at tt
+388 s, the energy run 353 s, the block bench at fs 325 s and the planted
+faults of the macro 318 s. That is over the budget of 17,000 CPU s, and on
+two of this machine's cores the run would take about 3.4 hours against the
+CI limit of 2 hours. Each bench's run limit in ``signoff/flebit.toml`` is now
+1.5 times its slowest run in L6, rounded up to a whole minute: the pattern
+run 44 minutes (1742 s at ss), the bitline run 13 (503 s at ff, -40 C), the
+model bench 10 (388 s), the energy run 9 (353 s), the block bench 9 (325
+s), the input trials 8 (309 s at ff, -40 C) and the phase run 5 (165 s at
+ss, -40 C). The other benches' runs took 27 s at most and keep 1 minute.
+
 
 12 Runs
 -------
@@ -1548,6 +1583,12 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - L4
      - the same
      - commit e52198d, macro on the column's schematic
+   * - L5
+     - ``.ci/run`` on a clean clone beside a copy of the shared folder with an empty HOME, under ``/usr/bin/time -v``, 8 cores
+     - commit a560cf0, on the machine of 2026-12-27
+   * - L6
+     - the same, with ``patience = 3`` added to the clone's ``signoff/flebit.toml``
+     - commit a560cf0, on the machine of 2026-12-27
    * - Z4
      - ``signoff sim signoff/flebit.toml pattern --corner ss -j 2``
      - first column layout again, macro on the column's schematic
@@ -1557,6 +1598,12 @@ Every figure above names the run that made it. Runs D and M are ``signoff sim`` 
    * - Z1
      - ``signoff sim signoff/flebit.toml model_blocks --corner fs -j 1`` on 8 idle cores, timed by ``/usr/bin/time``
      - commit e52198d
+   * - Z6
+     - the same
+     - commit a560cf0, on the machine of 2026-12-27
+   * - Z7
+     - the same
+     - commit a560cf0, on the machine of 2026-12-27, 03:33 UTC
    * - Z3
      - ngspice on the deck of run Y6 at ss, 1.08 V, -40 C with every bitline, wordline, SAE, PRE_B, WEN_COL and Q written, and their plot
      - commit a6401c6, extracted column
