@@ -332,10 +332,11 @@ of sign-off run A in the README where that run covers them.
     blocks (run W2).
 
 4.19 Runs past their limits on a slower CI machine
-    Two CI runs of commit a560cf0 on 2026-12-27, run L5 among them, failed
-    with 16 rows of the macro without a value: four pattern runs passed
-    their 28-minute limit, two bitline runs their 8 minutes and the model
-    bench at tt its 6 minutes. The limits were 1.5 times the slowest runs
+    Run L5, a CI run of commit a560cf0 on 2026-12-27, failed with 16 rows
+    of the macro without a value: four pattern runs passed their 28-minute
+    limit, two bitline runs their 8 minutes and the model bench at tt its 6
+    minutes. The project's CI of the same commit failed its macro sign-off
+    as well. The limits were 1.5 times the slowest runs
     of L1, and this machine took 300 s for the block bench of run Z1
     against 189 s (run Z7). With the limits tripled in a clone, the same
     commit passed in 61.0 minutes and 24,196 CPU s (run L6), and each run
